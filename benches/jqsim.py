@@ -1,0 +1,225 @@
+"""jqsim: what the command benches of Juniper-quad share: writing a deck around the sign-off's
+header and netlist, running ngspice on it, the tuning table of one DCC-CFA, and one oscillator run.
+
+No bench searches by repeated oscillator runs (DR-9): the ISETX of a target frequency comes from a
+DC and AC run of one DCC-CFA in its real surroundings (bias, common mode, the node's cmim array,
+R3 divider, kick switch and wire load) and the f0 formula; the bench's one oscillator run then
+checks it. A failed ngspice run, an error line or a missing figure raises: a command bench exits
+non-zero when a simulation fails.
+"""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, HERE)
+import measure  # noqa: E402
+
+K = 8  # tap ratio of the R3 dividers (spice/jq_core.spice)
+
+
+class SimError(RuntimeError):
+    """An ngspice run failed or did not print what it had to."""
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SimError(f"{name} is not set: run this bench through signoff")
+    return value
+
+
+def run_dir():
+    d = env("SIGNOFF_DIR")
+    os.makedirs(d, exist_ok=True)
+    init = os.path.join(d, ".spiceinit")
+    if not os.path.exists(init):
+        shutil.copy(os.path.join(env("PDK_ROOT"), "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit"), init)
+    return d
+
+
+def deck_head(title, klu=True):
+    """Title, the sign-off's header (models, corner, seed, parameters) and the cells' netlists,
+    then the project's levels above the leaves. KLU (faster in transients) cannot take a
+    .nodeset on a node it has no matrix element for: klu=False for decks with nodesets."""
+    return "\n".join([
+        f"* {title}",
+        f".include {env('SIGNOFF_HEADER')}",
+        f".include {env('SIGNOFF_NETLIST')}",
+        f".include {ROOT}/spice/jq_core.spice",
+        f".include {ROOT}/spice/jq_top.spice",
+        f".include {ROOT}/benches/jq_bench.spice",
+        ".options method=gear reltol=1e-4" + (" klu" if klu else ""),
+        "",
+    ])
+
+
+def run(name, text, timeout_s=7200):
+    """Write DIR/name.sp and run ngspice on it in DIR; return its log. Raises on a non-zero exit
+    or an error line."""
+    d = run_dir()
+    deck = os.path.join(d, name + ".sp")
+    with open(deck, "w") as fh:
+        fh.write(text.replace("$ROOT", ROOT))
+    envv = dict(os.environ, PDK=os.environ.get("PDK", "ihp-sg13g2"))
+    proc = subprocess.run(["ngspice", "-b", deck], cwd=d, env=envv, capture_output=True, text=True,
+                          timeout=timeout_s)
+    log = proc.stdout + proc.stderr
+    with open(os.path.join(d, name + ".log"), "w") as fh:
+        fh.write(log)
+    if proc.returncode != 0:
+        raise SimError(f"ngspice {name}.sp exited {proc.returncode}; see {name}.log")
+    for line in log.splitlines():
+        low = line.lower()
+        if low.startswith("error") or "fatal error" in low or "timestep too small" in low:
+            raise SimError(f"ngspice {name}.sp: {line.strip()}")
+    return log
+
+
+def values(log, names):
+    """Figures printed by a deck as 'name = value'; each must be present once and finite."""
+    out = {}
+    for name in names:
+        hits = re.findall(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", log, re.M)
+        if len(hits) != 1:
+            raise SimError(f"figure {name}: {len(hits)} lines in the log, want 1")
+        v = float(hits[0])
+        if not math.isfinite(v):
+            raise SimError(f"figure {name} is not finite")
+        out[name] = v
+    return out
+
+
+# ISETX points of the tuning table (uA), log-spaced over the stated range
+TABLE_UA = [1, 1.5, 2, 3, 5, 7, 10, 15, 20, 30, 50, 70, 100]
+
+
+def tuning_table():
+    """R' (ohm) and the node capacitance C_N (F) of one DCC-CFA at each ISETX of TABLE_UA.
+    R' = 1 / (AC current out of X per volt on Y); C_N = Im(Y)/w of node N (its eight cmim units,
+    R3 divider, kick switch (off), wire load, and the cell's ZN, ZB and W pins), at 1 MHz."""
+    lines = [deck_head("trim: R' and node capacitance of one DCC-CFA against ISETX"), """
+vsa VDDA 0 dc {vdd}
+vsd VDDD 0 dc {vddd}
+vbr br 0 dc {vdd}
+iib br ibias dc 10u
+rib ibias 0 100meg
+ix br isetx dc 10u
+rix isetx 0 100meg
+isb br isetb dc 8.5u
+risb isetb 0 100meg
+* logic levels: OSC_EN high, KICK low (the shifters' real outputs)
+xls1 VDDA 0 VDDD VDDD osc_en osc_enb jq_ls_up
+xls2 VDDA 0 VDDD 0 kick kickb jq_ls_up
+xbias VDDA 0 ibias osc_en osc_enb ib_dca ib_dcb ib_vcm ib_pk ib_ota ib_vi ib_cmp jq_bias
+* the unused bias outputs into PMOS diodes of their own
+xdummy_pk VDDA ib_pk VDDA VDDA sg13_hv_pmos w=2u l=2u ng=1 m=1
+xdummy_ota VDDA ib_ota VDDA VDDA sg13_hv_pmos w=2u l=2u ng=1 m=1
+xdummy_vi VDDA ib_vi VDDA VDDA sg13_hv_pmos w=2u l=2u ng=1 m=1
+xdummy_cmp VDDA ib_cmp VDDA VDDA sg13_hv_pmos w=2u l=2u ng=1 m=1
+xdummy_dcb VDDA ib_dcb VDDA VDDA sg13_hv_pmos w=2u l=2u ng=1 m=1
+xvcm VDDA 0 ib_vcm osc_en osc_enb vcm vcm vcmo vcmo vkick jq_vcm
+* Y at VCM with the AC drive; node N at VCM with its own AC drive
+vy y vcm dc 0 ac 0
+vn nn vcm dc 0 ac 0
+xdut VDDA 0 vcm ib_dca isetx isetb osc_en osc_enb y x vcm nn nn nn out iao jq_dcc_cfa
+vx x xr dc 0
+xr1 xr vcm 0 rppd w={jq_r1_w} l={jq_r1_l} b=0 m=1
+rlo out vcmo 50k
+clo out vcmo 5p
+viao vcm iao dc 0
+xkick VDDA 0 kick kickb vkick vcm nn nn jq_kick
+cw nn 0 60f
+"""]
+    for i in range(1, 9):
+        lines.append(f"xc{i} nn 0 cap_cmim w={{jq_cu_w}} l={{jq_cu_l}} m=1")
+    nodes = ["nn"] + [f"r{i}" for i in range(1, 8)] + ["vcm"]
+    for i in range(8):
+        lines.append(f"xr3_{i} {nodes[i]} {nodes[i + 1]} 0 rppd w={{jq_r3u_w}} l={{jq_r3u_l}} b=0 m=1")
+    ctl = [".control", "set num_threads=1", "op"]
+    for j, ua in enumerate(TABLE_UA):
+        ctl += [
+            f"alter ix dc = {ua}u",
+            "alter vy acmag = 1", "alter vn acmag = 0",
+            "ac lin 1 10k 10k",
+            f"let rp_{j} = real(1 / i(vx))",
+            "alter vy acmag = 0", "alter vn acmag = 1",
+            "ac lin 1 1meg 1meg",
+            f"let cn_{j} = imag(-i(vn)) / (2 * pi * 1e6)",
+            f"print rp_{j} cn_{j}",
+        ]
+    ctl += [".endc", ".end"]
+    log = run("trim", "\n".join(lines + ctl))
+    names = [f"rp_{j}" for j in range(len(TABLE_UA))] + [f"cn_{j}" for j in range(len(TABLE_UA))]
+    v = values(log, names)
+    rp = [abs(v[f"rp_{j}"]) for j in range(len(TABLE_UA))]
+    cn = [v[f"cn_{j}"] for j in range(len(TABLE_UA))]
+    for j in range(1, len(rp)):
+        if not rp[j] < rp[j - 1]:
+            raise SimError(f"R' does not fall with ISETX at {TABLE_UA[j]} uA: {rp}")
+    return rp, cn
+
+
+def f0_of(rp, cn):
+    """The plan's f0 = 1 / (2 pi k C R') for matched halves."""
+    return 1.0 / (2 * math.pi * K * cn * rp)
+
+
+def isetx_for(f_target, rp, cn):
+    """ISETX (A) for f_target from the table, interpolated in log ISETX against log f0."""
+    f = [f0_of(r, c) for r, c in zip(rp, cn)]
+    if not f[0] <= f_target <= f[-1]:
+        raise SimError(f"{f_target / 1e6:.3g} MHz lies outside the table's {f[0] / 1e6:.3g} to {f[-1] / 1e6:.3g} MHz")
+    for j in range(1, len(f)):
+        if f[j] >= f_target:
+            a = (math.log(f_target) - math.log(f[j - 1])) / (math.log(f[j]) - math.log(f[j - 1]))
+            return 1e-6 * math.exp(math.log(TABLE_UA[j - 1]) + a * (math.log(TABLE_UA[j]) - math.log(TABLE_UA[j - 1])))
+    raise SimError("no table interval holds the target")
+
+
+# What a whole-circuit run writes: name -> ngspice vector. The supply currents are the branch
+# currents of jq_bench's ideal rails (positive into the rail's + terminal, so negated).
+PROBES = {"out_i": "v(out_i)", "out_q": "v(out_q)", "vcmo": "v(vcmo)"}
+SUPPLY = {"ia_vdda": "v.xb.vsa#branch", "ia_vddd": "v.xb.vsd#branch"}
+
+
+def oscillator(name, t_stop_us, isetx, probes=PROBES, params="", extra=""):
+    """One whole-circuit run from power-up (jq_bench around jq_top: rails ramp over 1 us, EN at
+    2 us unless params say otherwise) with ISETX = isetx; returns the probes' waveforms on a
+    10 ns grid as a dict (measure.read_wrdata)."""
+    vecs = " ".join(probes.values())
+    text = deck_head(f"{name}: whole circuit from EN, ISETX = {isetx * 1e6:.4g} uA") + f"""
+xb out_i out_q vcmo ready fault vdda jq_bench isetx={isetx} {params}
+{extra}
+.control
+set num_threads=1
+save {vecs}
+tran 10n {t_stop_us}u 0 5n uic
+linearize {vecs}
+wrdata {name}.txt {vecs}
+.endc
+.end
+"""
+    run(name, text)
+    return measure.read_wrdata(os.path.join(run_dir(), name + ".txt"), list(probes))
+
+
+def power_w(d, t0):
+    """Mean power from VDDA and VDDD after t0, from a run with the SUPPLY probes."""
+    t = d["time"]
+    keep = t >= t0
+    if keep.sum() < 16:
+        raise SimError("too few points for the power window")
+    vdd = float(env("SIGNOFF_VDD"))
+    vddd = float(env("SIGNOFF_VDDD"))
+    p = -(vdd * d["ia_vdda"][keep] + vddd * d["ia_vddd"][keep])
+    return float(p.mean())
+
+
+def emit(name, value):
+    measure.emit(name, value)

@@ -1,0 +1,85 @@
+Design notes
+============
+
+Each design failure met while building the first cut, with its cause and its fix. Block by
+block; the whole circuit last. "Seen in" names the run that showed it.
+
+jq_pkdet
+--------
+- *DDA thresholds latched at VDDA.* The DDA's output shared a node with the drains of the pair
+  that sees VPK, whose sources sit near 1.2 V while the upper threshold is about 2 V. Fix: a
+  current-mode hold; the thresholds are matched I_H x R drops on a low-impedance copy of each
+  input's mean.
+- *Flipped-voltage-follower charging current oscillated (about 30 MHz), then latched.* Its input
+  range did not reach the lower threshold (about 1.25 V). Fix: plain NMOS pairs with tails.
+- *mean VPK/peak came out 0.80.* The charge current needed (about 0.54 IDIS) exceeded the IDIS/2
+  tails. Fix: discharge at IDIS/16 and a hold capacitor four times smaller.
+- *mean VPK/peak rose 3 % from 0.5 to 2 MHz.* The reference devices entered moderate inversion
+  at 2 MHz. Fix: wider devices and IDIS/4 tails (1.6 % spread now).
+- *VPK lagged a growing envelope by about 4 us* (hold slew-limited). Fix: hold capacitor from
+  5.6 pF to 0.15 pF (about 1.5 us).
+- *NMOS drains at VDDA* would see 3.6 V drain to bulk at ff. Fix: a shared PMOS diode above them.
+
+jq_agc_ota and jq_vi
+--------------------
+- *OTA output offset of 67 nA* with a current-splitting resistor between the fold nodes: the
+  cascodes' DIBL left 0.3 mV across it, more than the signal. Fix: a weak-inversion pair at a
+  9 nA tail (about 1 mV offset) plus a boost pair for large errors.
+- *Block bench operating point failed* (singular matrix, then a solution with kV on a gate).
+  Fix in the bench: a leaky 1 uF envelope integrator, clamp diodes, one nodeset, rshunt=1e12.
+- *A parameter in a B-source expression was substituted without parentheses*
+  ({1-vpksel}), so the bump run drove VPK to 1.0 V. Fix: parenthesised parameters.
+- *Overshoot of 36 % at ff_hot with an rhigh R_Z:* rhigh's spread and -2300 ppm/K moved the zero
+  up by half. Fix: rppd R_Z, zero at 8 kHz.
+- *jq_vi topped out at 15.6 uA at ss_cold* (body effect, slow rhigh). Fix: 120 kohm rppd
+  degeneration and 24u/4u NMOS.
+- *A 0.86 % bump in I_SETB at the hand-over:* the main NMOS went from triode to saturation when
+  RUN rose. Fix: its current is steered into a dummy diode while RUN is low; the preset switch
+  moved to the C_AGC node (through R_Z C it took 18 us).
+- *A x5 boost mirror made a relay limit cycle at start-up.* Fix: x1.
+- *Preset 1.3 % high* from channel-length modulation at L = 2 um. Fix: L = 4 um (+0.8 %).
+
+jq_bias, jq_vcm, jq_cmp, jq_ls_up, jq_ls_dn
+-------------------------------------------
+- *jq_cmp's operating point did not converge:* both tap switches off left the inputs floating
+  during Newton iterations. Fix: 0.3u/10u keepers (and nodesets in its bench).
+- *jq_cmp timestep failures at its IB node:* the first inverters' crowbar current dipped the
+  cell's limited rail VH through 36 kohm. Fix: current-starved inverters, 0.3 pF from VH to IB,
+  1 pF on VH.
+- *jq_cmp's falling threshold 8 mV late:* a large mirror device slowed the output. Fix: 2u/2u.
+- *jq_cmp's HI output chattered* on VH dips and input glitches. Fix: starved inverters and
+  0.1 pF on the internal inputs.
+- *jq_vcm's buffer had positive feedback:* the pair inputs were swapped. Fix: swapped back.
+- *jq_vcm's Miller-compensated output impedance was 326 and 1836 ohm.* Fix: current-buffer
+  compensation with a wide input pair.
+- *jq_vcm oscillated rail to rail at ss_cold* under 50 uA or more of sink and the quadrature
+  load, which the small-signal checks did not warn of. Fix: the VCM buffer's PMOS side back to
+  Miller compensation, the VCMO branches raised to 4 uA; transient checks at three corners and
+  four loads. Seen in the whole circuit too, before the fix: VCM swinging 1.06 to 1.78 V and the
+  solver's step falling to 0.3 ns.
+- *jq_vcm's string floated to VDDA when off* (3.58 V on a switch). Fix: four PMOS diodes hold it.
+- *jq_ls_up's static levels were simulator artefacts:* the default gmin (1e-12 S) swamped the
+  pA leakages that set them. Fix in its bench: gmin=1e-15.
+- *jq_ls_up slow at ss_cold* (X rise 95 ns, OUTB stuck at 1.5 V): a VDDD cascode limited the
+  pull-up's gate. Fix: a three-diode clamp, reordered devices, a wider latch.
+- *jq_ls_up overstress:* 3.5 V on the hold diodes in transients, and 3.43 V on OUT at ff_hot with
+  light loads. Fix: reordered holder, a 24 fF bootstrap capacitor, larger clamp diodes, and a
+  1.9 pF minimum load inside the cell.
+
+Whole circuit
+-------------
+- *No operating point:* gmin and source stepping failed and the transient operating point
+  stopped with 'timestep too small', every node NaN (tt, all blocks). Fix: every whole-circuit
+  bench starts at power-up, the rails ramping from 0 over 1 us with uic, as a real start does;
+  no bench needs a DC solution of the whole circuit but loops, which breaks the loops first.
+- *'Timestep too small' at the logic's first output edge* (2.35 us, node osc_en_d), with the
+  bridge into the output buffer cells ramping in 1 ns. Fix: the bridge ramps in 10 ns into the
+  buffer cell, which makes the real edge.
+- *'Time reversal in Icarus Shim VPI'* at the kick's release: d_cosim cannot undo a step, and the
+  solver's step after the logic's output edge was cut back before the edge. A CLK brought in as
+  an analog pin with 1 ns edges cured it but made five times the time points (21 s a simulated
+  us). Fix: CLK stays in the event domain and the logic's outputs leave 20 ns after the edge
+  (d_cosim delay), with a 5 ns maximum step, so that the step after an edge holds no analog
+  change.
+- *The kick held N1 80 mV off VKICK:* 2u/0.5u transmission gates against the Z outputs' offset
+  currents. Fix: 10u/0.5u PMOS and 4u/0.6u NMOS (N1 within 3 mV, N2 within 5 mV at tt).
