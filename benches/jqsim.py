@@ -95,6 +95,46 @@ def values(log, names):
     return out
 
 
+def nodesets(name, body, t_us=15.0):
+    """The whole core, and decks built on it, have no DC solution that ngspice finds from scratch
+    (design notes). So run `body` from power-up (its {supply}, {supply_d} and {logic} fields become
+    rails ramping from 0 over 1 us, with uic) for t_us, and return every circuit node's last
+    value as .nodeset lines for a second deck that solves the operating point (with the fields as
+    plain dc sources) and goes on from there."""
+    ramp = body.format(supply="pwl(0 0 1u {vdd})", supply_d="pwl(0 0 1u {vddd})",
+                       logic="pwl(0 0 1u {vddd})")
+    deck = deck_head(f"{name}, step 1: from power-up to {t_us:g} us") + ramp + f"""
+.control
+set num_threads=1
+set filetype=ascii
+tran 5n {t_us}u {t_us - 0.01}u 5n uic
+write {name}_state.raw
+.endc
+.end
+"""
+    run(name + "_state", deck)
+    raw = open(os.path.join(run_dir(), name + "_state.raw")).read()
+    head, _, data = raw.partition("Values:")
+    found = re.search(r"No\. Points:\s*(\d+)", head), re.search(r"No\. Variables:\s*(\d+)", head)
+    if not all(found):
+        raise SimError(f"{name}_state.raw has no point or variable count")
+    npts, nvars = int(found[0].group(1)), int(found[1].group(1))
+    nums = data.split()
+    if len(nums) < npts * (nvars + 1):
+        raise SimError(f"{name}_state.raw is shorter than its header says")
+    last = nums[(npts - 1) * (nvars + 1):npts * (nvars + 1)]
+    vnames = re.findall(r"^\s*\d+\s+(\S+)\s+(\S+)", head.split("\nVariables:")[1], re.M)
+    lines = []
+    for (vname, kind), val in zip(vnames[1:], last[2:]):
+        if kind != "voltage" or "#" in vname:
+            continue  # currents, and devices' internal nodes
+        node = vname if vname.startswith("v(") else f"v({vname})"
+        lines.append(f".nodeset {node}={float(val):.6g}")
+    if len(lines) < 20:
+        raise SimError(f"only {len(lines)} node voltages read from {name}_state.raw")
+    return "\n".join(lines) + "\n"
+
+
 # ISETX points of the tuning table (uA), log-spaced over the stated range
 TABLE_UA = [1, 1.5, 2, 3, 5, 7, 10, 15, 20, 30, 50, 70, 100]
 
@@ -103,10 +143,10 @@ def tuning_table():
     """R' (ohm) and the node capacitance C_N (F) of one DCC-CFA at each ISETX of TABLE_UA.
     R' = 1 / (AC current out of X per volt on Y); C_N = Im(Y)/w of node N (its eight cmim units,
     R3 divider, kick switch (off), wire load, and the cell's ZN, ZB and W pins), at 1 MHz."""
-    lines = [deck_head("trim: R' and node capacitance of one DCC-CFA against ISETX"), """
-vsa VDDA 0 dc {vdd}
-vsd VDDD 0 dc {vddd}
-vbr br 0 dc {vdd}
+    body = """
+vsa VDDA 0 {supply}
+vsd VDDD 0 {supply_d}
+vbr br 0 {supply}
 iib br ibias dc 10u
 rib ibias 0 100meg
 ix br isetx dc 10u
@@ -129,18 +169,23 @@ vy y vcm dc 0 ac 0
 vn nn vcm dc 0 ac 0
 xdut VDDA 0 vcm ib_dca isetx isetb osc_en osc_enb y x vcm nn nn nn out iao jq_dcc_cfa
 vx x xr dc 0
-xr1 xr vcm 0 rppd w={jq_r1_w} l={jq_r1_l} b=0 m=1
+xr1 xr vcm 0 rppd w={{jq_r1_w}} l={{jq_r1_l}} b=0 m=1
 rlo out vcmo 50k
 clo out vcmo 5p
 viao vcm iao dc 0
 xkick VDDA 0 kick kickb vkick vcm nn nn jq_kick
 cw nn 0 60f
-"""]
+"""
+    parts = []
     for i in range(1, 9):
-        lines.append(f"xc{i} nn 0 cap_cmim w={{jq_cu_w}} l={{jq_cu_l}} m=1")
+        parts.append(f"xc{i} nn 0 cap_cmim w={{{{jq_cu_w}}}} l={{{{jq_cu_l}}}} m=1")
     nodes = ["nn"] + [f"r{i}" for i in range(1, 8)] + ["vcm"]
     for i in range(8):
-        lines.append(f"xr3_{i} {nodes[i]} {nodes[i + 1]} 0 rppd w={{jq_r3u_w}} l={{jq_r3u_l}} b=0 m=1")
+        parts.append(f"xr3_{i} {nodes[i]} {nodes[i + 1]} 0 rppd w={{{{jq_r3u_w}}}} l={{{{jq_r3u_l}}}} b=0 m=1")
+    body += "\n".join(parts) + "\n"
+    sets = nodesets("trim", body, t_us=10.0)
+    dc = body.format(supply="dc {vdd}", supply_d="dc {vddd}", logic="dc {vddd}")
+    lines = [deck_head("trim: R' and node capacitance of one DCC-CFA against ISETX", klu=False), dc, sets]
     ctl = [".control", "set num_threads=1", "op"]
     for j, ua in enumerate(TABLE_UA):
         ctl += [
@@ -148,10 +193,11 @@ cw nn 0 60f
             "alter vy acmag = 1", "alter vn acmag = 0",
             "ac lin 1 10k 10k",
             f"let rp_{j} = real(1 / i(vx))",
+            f"print rp_{j}",
             "alter vy acmag = 0", "alter vn acmag = 1",
             "ac lin 1 1meg 1meg",
             f"let cn_{j} = imag(-i(vn)) / (2 * pi * 1e6)",
-            f"print rp_{j} cn_{j}",
+            f"print cn_{j}",
         ]
     ctl += [".endc", ".end"]
     log = run("trim", "\n".join(lines + ctl))

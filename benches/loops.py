@@ -8,9 +8,6 @@ holds N1 and N2 and so the oscillator still, until 15 us; every node's last valu
 sense pin by a series voltage source (Middlebrook's voltage injection, exact here because the
 sense pin is a gate): T = -v(output) / v(sense), one loop at a time."""
 
-import os
-import re
-
 import jqsim
 
 CORE = """
@@ -40,50 +37,18 @@ rlq out_q vcmo 50k
 clq out_q vcmo 5p
 """
 
-# 1. power-up transient; keep only its last 10 ns
-ramp = CORE.format(supply="pwl(0 0 1u {vdd})", supply_d="pwl(0 0 1u {vddd})", logic="pwl(0 0 1u {vddd})")
-deck1 = jqsim.deck_head("loops, step 1: the core from power-up, held by the kick") + ramp + """
+# 1. the core from power-up, held by the kick; its last state as nodesets
+nodeset = jqsim.nodesets("loops", CORE + """
 vinj1 vcms vcm dc 0
 vinj2 vcmos vcmo dc 0
-.control
-set num_threads=1
-set filetype=ascii
-tran 5n 15u 14.99u 5n uic
-write loops_state.raw
-.endc
-.end
-"""
-jqsim.run("loops_state", deck1)
-
-# the last value of every node voltage in the ASCII raw file
-raw = open(os.path.join(jqsim.run_dir(), "loops_state.raw")).read()
-head, _, data = raw.partition("Values:")
-names = re.findall(r"^\s*\d+\s+(\S+)\s+voltage", head, re.M)
-npts = int(re.search(r"No\. Points:\s*(\d+)", head).group(1))
-nvars = int(re.search(r"No\. Variables:\s*(\d+)", head).group(1))
-nums = data.split()
-if len(nums) < npts * (nvars + 1):
-    raise jqsim.SimError("loops_state.raw is shorter than its header says")
-last = nums[(npts - 1) * (nvars + 1):npts * (nvars + 1)]
-values = [float(x) for x in last[2:]]  # point index, time, then the variables
-vnames = re.findall(r"^\s*\d+\s+(\S+)\s+(\S+)", head, re.M)
-nodeset = []
-for (name, kind), val in zip(vnames[1:], values):
-    if "#" in name:
-        continue  # a device's internal node: not a circuit node
-    if kind == "voltage" and not name.startswith("v("):
-        nodeset.append(f".nodeset v({name})={val:.6g}")
-    elif kind == "voltage":
-        nodeset.append(f".nodeset {name}={val:.6g}")
-if len(nodeset) < 50:
-    raise jqsim.SimError(f"only {len(nodeset)} node voltages read from loops_state.raw")
+""")
 
 # 2. operating point from the nodesets, then the two loop gains
 dc = CORE.format(supply="dc {vdd}", supply_d="dc {vddd}", logic="dc {vddd}")
 deck2 = jqsim.deck_head("loops, step 2: loop gains of the VCM and VCMO buffers", klu=False) + dc + """
 vinj1 vcms vcm dc 0 ac 0
 vinj2 vcmos vcmo dc 0 ac 0
-""" + "\n".join(nodeset) + """
+""" + nodeset + """
 .control
 set num_threads=1
 op

@@ -4,8 +4,9 @@
 .include $ROOT/spice/jq_core.spice
 .include $ROOT/spice/jq_top.spice
 .include $ROOT/benches/jq_bench.spice
-* ISETX that gives 1 MHz at typical, from the DCC-CFA block bench's R' table (doc/design_notes.rst)
-.param isetx_1m = 10u
+* ISETX that gives 1 MHz at typical: the tuning table of one DCC-CFA (benches/jqsim.py) predicts
+* 11.2 uA; the whole circuit ran 3.4 % below the table's f0 at 10 uA, so 12 uA
+.param isetx_1m = 12u
 xb out_i out_q vcmo ready fault vdda jq_bench isetx={isetx_1m} t_en=2u
 .options method=gear reltol=1e-4 klu
 .control
