@@ -49,6 +49,9 @@ deck2 = jqsim.deck_head("loops, step 2: loop gains of the VCM and VCMO buffers",
 vinj1 vcms vcm dc 0 ac 0
 vinj2 vcmos vcmo dc 0 ac 0
 """ + nodeset + """
+* a 1e12 ohm shunt from every node to ground (1 pA/V, far below any bias current here): without
+* it the operating point from the nodesets does not converge at ss_cold (design notes)
+.options rshunt=1e12
 .control
 set num_threads=1
 op

@@ -38,6 +38,19 @@ jq_agc_ota and jq_vi
   moved to the C_AGC node (through R_Z C it took 18 us).
 - *A x5 boost mirror made a relay limit cycle at start-up.* Fix: x1.
 - *Preset 1.3 % high* from channel-length modulation at L = 2 um. Fix: L = 4 um (+0.8 %).
+- *The loop crawled after the preset: main_tt not met* (whole circuit, tt, 1 MHz, 100 us from
+  EN: amplitude 490 mV and drifting 4.8 % over the last 20 us, READY never high). Cause, from
+  whole-circuit runs with fixed ideal I_SETB sources in place of jq_vi (scratch): the oscillation
+  holds at about 8.1 uA and grows with an e-fold of 1 us at the 10.3 uA preset, so the preset
+  was 27 % high, not 20 %; the loop had to move VC by about 150 mV, and the 9 nA weak-inversion
+  pair saturated at 70 mV of error (0.3 mV/us into C_AGC). The detector also tops out near
+  570 mV of VPK, so a large overshoot is seen as a bounded error. Fix: the preset replica from 7
+  to 6 units (0.875 x IB, 1.08 x the holding current at tt, 1 MHz) and the OTA's pair at a 44 nA
+  tail, 1u/10u (0.27 uS, linear to about 100 mV); R_Z kept.
+- *A limit cycle of about 30 us with R_Z halved* (333 kohm, zero 16 kHz) and the 0.22 to
+  0.27 uS pair: the amplitude swung 330 to 610 mV. The peak detector decays slowly when the
+  envelope falls, a lag the stand-in plant of the block bench does not have. Fix: R_Z kept at
+  667 kohm.
 
 jq_bias, jq_vcm, jq_cmp, jq_ls_up, jq_ls_dn
 -------------------------------------------
@@ -58,6 +71,20 @@ jq_bias, jq_vcm, jq_cmp, jq_ls_up, jq_ls_dn
   four loads. Seen in the whole circuit too, before the fix: VCM swinging 1.06 to 1.78 V and the
   solver's step falling to 0.3 ns.
 - *jq_vcm's string floated to VDDA when off* (3.58 V on a switch). Fix: four PMOS diodes hold it.
+- *VKICK collapsed to 0.37 to 0.42 V for 1 to 3 us after OSC_EN* (whole core from power-up, tt):
+  VKICK was a resistive tap with a 14.5 kohm source, and the core draws about 100 uA from N1
+  through the kick switch while the bias starts. Fix: an NMOS follower (160u/1u) from a reference
+  node VCM + 2 uA x 25 kohm, with a matched diode at its gate and an equal 25 kohm from VKICK to
+  VCM as its bias, so that Vgs cancels; VKICK - VCM is now set by IB x rppd.
+- *The VCM buffer had 43 degrees of margin in the core* (73 in its block bench; loops bench, tt):
+  the core loads VCM like about 16 pF at 1 MHz, and a plain 16 pF in the block bench costs only
+  4 degrees, so the core's load is not a capacitance alone. Fix: Cc 0.4 to 1.0 pF and the output
+  stage 6 to 10 uA, paid for by 30 kohm divider units and a 12 uA VCMO tail (59 degrees at tt,
+  64 at ss_cold in the loops bench).
+- *VCM undershot to 1.25 V after OSC_EN with 45 kohm divider units:* the reference settled
+  slowly. Fix: 30 kohm units.
+- *The loops bench found no operating point at ss_cold:* gmin and source stepping failed from
+  the nodesets and the run hung. Fix in the bench: a 1e12 ohm shunt on every node.
 - *jq_ls_up's static levels were simulator artefacts:* the default gmin (1e-12 S) swamped the
   pA leakages that set them. Fix in its bench: gmin=1e-15.
 - *jq_ls_up slow at ss_cold* (X rise 95 ns, OUTB stuck at 1.5 V): a VDDD cascode limited the

@@ -31,17 +31,17 @@ C {lab_pin.sym} 220 0 0 1 {name=l17 sig_type=std_logic lab=VDDA}
 C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=RC w=1u l=190u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -30 0 1 {name=l18 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 400 30 0 1 {name=l19 sig_type=std_logic lab=IB}
-T {Replica: MR0/MR1 7 units from IB (2.92 uA) through the level shifter MF1 into NR 24u/4u + 120 kohm rppd, diode-connected: VCPR is the VC that gives the preset} -100 170 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 260 0 0 {name=MR0 l=2u w=14u ng=7 m=1 model=sg13_hv_pmos spiceprefix=X
+T {Replica: MR0/MR1 6 units from IB (2.5 uA; 7 units in the first cut put the preset 27 % above the I_SETB that holds 400 mV at tt, 1 MHz, and the loop took over 100 us to unwind it) through the level shifter MF1 into NR 24u/4u + 120 kohm rppd, diode-connected: VCPR is the VC that gives the preset} -100 170 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 260 0 0 {name=MR0 l=2u w=12u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.96p ad=2.96p ps=18.96u pd=18.96u}
+as=2.88p ad=2.28p ps=18.88u pd=14.28u}
 C {lab_pin.sym} 20 230 0 1 {name=l20 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 20 290 0 1 {name=l21 sig_type=std_logic lab=YR}
 C {lab_pin.sym} -20 260 0 0 {name=l22 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 20 260 0 1 {name=l23 sig_type=std_logic lab=VDDA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 260 0 0 {name=MR1 l=2u w=14u ng=7 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 260 0 0 {name=MR1 l=2u w=12u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.96p ad=2.96p ps=18.96u pd=18.96u}
+as=2.88p ad=2.28p ps=18.88u pd=14.28u}
 C {lab_pin.sym} 220 230 0 1 {name=l24 sig_type=std_logic lab=YR}
 C {lab_pin.sym} 220 290 0 1 {name=l25 sig_type=std_logic lab=VCPS}
 C {lab_pin.sym} 180 260 0 0 {name=l26 sig_type=std_logic lab=IB}
@@ -63,7 +63,7 @@ C {lab_pin.sym} 620 260 0 1 {name=l35 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 800 260 0 0 {name=RR w=1u l=464u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 230 0 1 {name=l36 sig_type=std_logic lab=SR}
 C {lab_pin.sym} 800 290 0 1 {name=l37 sig_type=std_logic lab=VSS}
-T {VCP buffer (open loop): MF2 matches MF1 at the same 2.92 uA (sink NF + RF, a fourth copy of NR + RR at VCPR) and the same source voltage, so VCP = VCPR to the MF1/MF2 mismatch (sigma ~1.5 mV); gm 85 uS holds VCP while it charges C_AGC (29.8 pF) through the OTA's preset switches (tau 0.35 us), and sources tens of uA while VC is far below; PMOS diode PF 8u/1u in its drain keeps MF2 below 3.3 V drain to source at VDDA 3.6 V} -100 430 0 0 0.3 0.3 {}
+T {VCP buffer (open loop): MF2 matches MF1 at the same 2.5 uA (sink NF + RF, a fourth copy of NR + RR at VCPR) and the same source voltage, so VCP = VCPR to the MF1/MF2 mismatch (sigma ~1.5 mV); gm 85 uS holds VCP while it charges C_AGC (29.8 pF) through the OTA's preset switches (tau 0.35 us), and sources tens of uA while VC is far below; PMOS diode PF 8u/1u in its drain keeps MF2 below 3.3 V drain to source at VDDA 3.6 V} -100 430 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 520 0 0 {name=MF2 l=2u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=10.6p ad=7.6p ps=62.12u pd=41.52u}
@@ -138,7 +138,7 @@ C {lab_pin.sym} 420 1010 0 1 {name=l76 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 420 1070 0 1 {name=l77 sig_type=std_logic lab=DP}
 C {lab_pin.sym} 380 1040 0 0 {name=l78 sig_type=std_logic lab=RUN}
 C {lab_pin.sym} 420 1040 0 1 {name=l79 sig_type=std_logic lab=D1}
-T {Output mirror: wide-swing cascoded PMOS diode MM0/MM1 (4 units) and two cascoded outputs MA/MB of 14 units each: 14/4 x 7/24 = 49/48 = 1.021 x IB; mirror devices 4u/4u fingers (L 4u: ISBA/ISBB sigma 0.2 %), cascodes keep them equal from 0.5 to 1.2 V} -100 1210 0 0 0.3 0.3 {}
+T {Output mirror: wide-swing cascoded PMOS diode MM0/MM1 (4 units) and two cascoded outputs MA/MB of 14 units each: 14/4 x 6/24 = 0.875 x IB (8.75 uA: 1.08 x the 8.1 uA that holds the oscillation at tt, 1 MHz); mirror devices 4u/4u fingers (L 4u: ISBA/ISBB sigma 0.2 %), cascodes keep them equal from 0.5 to 1.2 V} -100 1210 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1300 0 0 {name=MM0 l=4u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=4.24p ad=3.04p ps=26.12u pd=17.52u}
