@@ -43,10 +43,12 @@ def run_dir():
     return d
 
 
-def deck_head(title, klu=True):
+def deck_head(title, klu=False):
     """Title, the sign-off's header (models, corner, seed, parameters) and the cells' netlists,
-    then the project's levels above the leaves. KLU (faster in transients) cannot take a
-    .nodeset on a node it has no matrix element for: klu=False for decks with nodesets."""
+    then the project's levels above the leaves. KLU is about 13 % faster in the whole circuit's
+    transients but reported a singular matrix at a resistor's inner node (then 'timestep too
+    small') at the bias start with ISETX = 100 uA and at hard clipping (design notes), and cannot
+    take a .nodeset on a node it has no matrix element for: the default solver unless asked."""
     return "\n".join([
         f"* {title}",
         f".include {env('SIGNOFF_HEADER')}",

@@ -8,7 +8,7 @@
 * 11.2 uA; the whole circuit ran 3.4 % below the table's f0 at 10 uA, so 12 uA
 .param isetx_1m = 12u
 xb out_i out_q vcmo ready fault vdda jq_bench isetx={isetx_1m} t_en=2u
-.options method=gear reltol=1e-4 klu
+.options method=gear reltol=1e-4
 .control
 save v(out_i) v(out_q) v(vcmo) v(ready) v(fault)
 tran 10n 102u 0 5n uic

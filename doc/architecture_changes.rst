@@ -78,3 +78,30 @@ E. After the review of these changes
   analog solver does not stop at every clock edge; the analog blocks never see CLK. The CLK pin's
   input path (50 ohm, 1 ns edges, a kit input cell) is to be shown in a bench of its own; until
   then it is an open item.
+
+F. The preset, the OTA's pair and VKICK (after the first whole-circuit runs)
+-----------------------------------------------------------------------------
+*Sections 5.4, 5.5, 4 (jq_vi, jq_agc_ota, jq_vcm).* Scratch runs of the whole circuit at tt, with
+fixed ideal I_SETB sources in place of jq_vi (the rest on transistors), give the I_SETB that
+holds the oscillation (the kick's 50 mV neither grows nor decays): between 9.2 and 9.8 uA at
+ISETX = 3 uA (0.47 MHz), about 8.1 uA at 10 uA (0.9 MHz), between 6.5 and 8.0 uA at 41 uA
+(2 MHz; 6.5 uA decays slowly). Section 5.4's I_SETB at the oscillation condition, k V_R/R3 =
+8.51 uA whatever the tuning, holds only near 1 MHz: it falls by about 15 % an octave (review
+C-1, with the excess-phase term tan(Phi/2) I_A).
+
+- *Preset.* 1.2 k V_R/R3 (10.3 uA) was 1.27 times the holding current at 1 MHz and about 1.5
+  times at 2 MHz: the amplitude overshot to the detector's limit (VPK saturates near 0.57 V),
+  and the integrator had to move VC by about 150 mV (G_vi 19 uA/V) at its slew limit; main_tt
+  was not met. The preset is now 0.875 IB = 8.75 uA (1.03 k V_R/R3: the replica in jq_vi has 6
+  of 24 units, not 7). It lies above the holding current at 1 and 2 MHz and below it at
+  0.5 MHz, where the kick decays and the grow time-out (section C) hands I_SETB to the
+  amplitude loop, with FAULT until READY. A preset that follows the holding current over the
+  tuning range is open (pending).
+- *OTA.* The input pair runs at a 44 nA tail (1u/10u, 0.27 uS, linear to about 100 mV) instead
+  of a 9 nA weak-inversion pair (0.11 uS, saturated beyond 70 mV). R_Z and C_AGC are unchanged
+  (zero 8 kHz). In the block bench's linear stand-in the crossover moves from 40 to 85 kHz and
+  the phase margin falls from 57 to 42 degrees; the whole circuit at 1 MHz settles without
+  ringing, and halving R_Z made a 30 us limit cycle there.
+- *VKICK.* VKICK is driven by an NMOS follower from a reference VCM + 2 uA x 25 kohm (matched
+  diode, equal 25 kohm bias resistor), not a divider tap: the core draws about 100 uA through
+  the kick switch while the bias starts, and the 14.5 kohm tap fell to 0.4 V.

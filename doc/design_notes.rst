@@ -110,3 +110,8 @@ Whole circuit
   change.
 - *The kick held N1 80 mV off VKICK:* 2u/0.5u transmission gates against the Z outputs' offset
   currents. Fix: 10u/0.5u PMOS and 4u/0.6u NMOS (N1 within 3 mV, N2 within 5 mV at tt).
+- *'Timestep too small' after a singular matrix at a resistor's inner node* (R1 of half A at
+  2.37 us, just after the bias starts, ISETX = 100 uA; a divider resistor of half B at 18 us in a
+  run that clipped hard; tt): both with ngspice's KLU solver, which the kit's own .spiceinit
+  leaves off. The same 100 uA run went on with the default solver. Fix: the benches use the
+  default solver (KLU had saved about 13 % of the time).
