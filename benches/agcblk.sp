@@ -1,11 +1,11 @@
 * jq_agc_ota + jq_vi block bench: AGC loop gain (crossover, phase margin), preset, RUN bump, +10 % AREF step
 * overshoot, supply current, and the preset from a cold start (t_preset_us, bump_cold_pct), with the real ISETB loads (NMOS diodes, about 0.8 V at 8.5 uA) and a bench-only
-* linear stand-in for oscillator + detector: dA/dt = K_p (I_SETB - 8.51 uA), K_p = 1.85e11 V/(A s), and a
+* linear stand-in for oscillator + detector: dA/dt = K_p (I_SETB - 8.0 uA, the holding current at tt, 1 MHz), K_p = 1.85e11 V/(A s), and a
 * 125 kHz detector pole.  Loop broken at VPK with the usual L/C break (L and C large only in the AC run).
 .param lbrk=1n cbrk=1f runv=1 vpksel=1 astep=0 tst=20u trun=10u
 * cold start (pwr0=0): the rails ramp from 0 over 1 us and both IB sinks start at tib, as OSC_EN does
 .param pwr0=1 tib=2.35u
-.param icrit=8.51u kp=1.85e11
+.param icrit=8.0u kp=1.85e11
 
 * supplies, one per cell, and the bias sinks (10 uA, 100 Mohm || 1 pF)
 vdo vddo 0 pwl(0 {pwr0*vdd} 1u {vdd})
@@ -28,7 +28,11 @@ vrunb runb0 0 pwl(0 {pwr0*(vdd-runv*3.0)} 1u {vdd-runv*3.0} {trun} {vdd-runv*3.0
 rrunb runb0 runb 1k
 
 xota vddo 0 ibo vpkin aref run runb vc vcp jq_agc_ota
-xvi vddv 0 ibv vc run runb isba isbb vcp jq_vi
+* IAP: the I_A/4 that DCC-CFA B sinks at 1 MHz (3.4 uA), 100 Mohm || 1 pF
+iap iap 0 3.4u
+riap iap 0 100meg
+ciap iap 0 1p
+xvi vddv 0 ibv vc run runb isba isbb vcp iap jq_vi
 
 * ISETB loads as in the DCC-CFA: NMOS diodes to VSS, sensed by 0 V sources
 vsa isba na 0

@@ -2,6 +2,7 @@
 * Loads: NMOS diodes to VSS as at the DCC-CFA's ISETB pins (about 0.8 V at 8.5 uA), sensed by 0 V sources; for the
 * compliance sweep ISBA is held by a voltage source from 0.5 to 1.2 V.  IB from an ideal 10 uA sink,
 * 100 Mohm || 1 pF; VC from an ideal source (it is the OTA's high-impedance output node in the circuit).
+* IAP: the I_A/4 that DCC-CFA B sinks, 3.4 uA (I_A = 13.6 uA, ISETX 12 uA, 1 MHz at tt), 100 Mohm || 1 pF.
 .param runv=1 vcv=1.2
 
 vdd vdda 0 {vdd}
@@ -14,7 +15,10 @@ rrun run0 run 1k
 vrunb runb0 0 {vdd-runv*3.0}
 rrunb runb0 runb 1k
 
-xdut vdda 0 ib vc run runb isba isbb vcp jq_vi
+iap iap 0 3.4u
+riap iap 0 100meg
+ciap iap 0 1p
+xdut vdda 0 ib vc run runb isba isbb vcp iap jq_vi
 
 vsa isba na 0
 vsh na nd 0

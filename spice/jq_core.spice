@@ -36,8 +36,8 @@ xkick VDDA VSS kick kickb vkick VCM n1 n2 jq_kick
 * ZP unused, returned to VCM
 xa VDDA VSS VCM ib_dca ISETX1 isba osc_en osc_enb tapq xa_x VCM n1 n2 n1 OUT_I iao_a jq_dcc_cfa
 * integrator B: Y from tapI (N1/k), ZP into N2, ZB back into N1, buffer W = N2 -> OUT_Q;
-* ZN unused, returned to VCM; its replica copy IAO_B unused, returned to VCM
-xb VDDA VSS VCM ib_dcb ISETX2 isbb osc_en osc_enb tapi xb_x n2 VCM n1 n2 OUT_Q VCM jq_dcc_cfa
+* ZN unused, returned to VCM; its replica copy I_A/4 (IAO) sets the tracking part of jq_vi's preset
+xb VDDA VSS VCM ib_dcb ISETX2 isbb osc_en osc_enb tapi xb_x n2 VCM n1 n2 OUT_Q iao_b jq_dcc_cfa
 * R1 of each half, X to VCM
 xr1a xa_x VCM VSS rppd w={jq_r1_w} l={jq_r1_l} b=0 m=1
 xr1b xb_x VCM VSS rppd w={jq_r1_w} l={jq_r1_l} b=0 m=1
@@ -83,7 +83,7 @@ xpk  VDDA VSS ib_pk OUT_I OUT_Q iao_a vpk jq_pkdet
 * folded-cascode OTA, VPK against AREF, into C_AGC + R_Z (VC); held at the preset while AGC_RUN low
 xota VDDA VSS ib_ota vpk AREF agc_run agc_runb vc vcp jq_agc_ota
 * VC to the two matched I_SETB currents; VCP: the value VC is held at while AGC_RUN is low, shared by both
-xvi  VDDA VSS ib_vi vc agc_run agc_runb isba isbb vcp jq_vi
+xvi  VDDA VSS ib_vi vc agc_run agc_runb isba isbb vcp iao_b jq_vi
 * window comparator: AMP_LO (VPK > 0.9 AREF) and AMP_HI (VPK > 1.1 AREF)
 xcmp VDDA VSS ib_cmp vpk AREF amp_lo amp_hi jq_cmp
 

@@ -30,12 +30,15 @@ class GeneratedCells(unittest.TestCase):
         sys.dont_write_bytecode = True  # keep xschem/gen free of __pycache__
         sys.path.insert(0, GEN)
         import cir2sch  # noqa: E402
-        src = open(os.path.join(GEN, "jq_vi.cir")).read()
-        self.assertIn("w=12u l=2u ng=6", src)
+        with open(os.path.join(GEN, "jq_vi.cir")) as fh:
+            src = fh.read()
+        first = next(line for line in src.splitlines() if line.startswith("XM"))
+        self.assertIn(" w=", first)
+        changed_line = first.replace(" w=", " w=1", 1)  # e.g. w=48u -> w=148u
         with tempfile.TemporaryDirectory() as tmp:
             path = os.path.join(tmp, "jq_vi.cir")
             outs = []
-            for text in (src, src.replace("w=12u l=2u ng=6", "w=14u l=2u ng=7", 1)):
+            for text in (src, src.replace(first, changed_line, 1)):
                 out = tempfile.mkdtemp(dir=tmp)
                 with open(path, "w") as fh:
                     fh.write(text)
