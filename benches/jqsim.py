@@ -234,6 +234,26 @@ def isetx_for(f_target, rp, cn):
 # currents of jq_bench's ideal rails (positive into the rail's + terminal, so negated).
 PROBES = {"out_i": "v(out_i)", "out_q": "v(out_q)", "vcmo": "v(vcmo)"}
 SUPPLY = {"ia_vdda": "v.xb.vsa#branch", "ia_vddd": "v.xb.vsd#branch"}
+# The gain cell's two currents, read from the devices that carry them (schematic names):
+# I_SETB of half A is the drain current of jq_vi's output MA1; I_A/4 of half A is the drain
+# current of the DCC-CFA's IAO cascode MNCA1 (the replica copy into the detector).
+B_PROBES = {"isetb_a": "@n.xb.xtop.xcore.xvi.xma1.nsg13_hv_pmos[ids]",
+            "ia4_a": "@n.xb.xtop.xcore.xa.xmnca1.nsg13_hv_nmos[ids]"}
+B_RANGE = (0.2, 2.5)  # the gain cell's range in the plan (architecture 5.4)
+
+
+def steady_b(d, t0):
+    """B = I_SETB / I_A of half A, from the means after t0 of a run with the B_PROBES; returns
+    (B, 1.0 if B lies inside B_RANGE else 0.0)."""
+    keep = d["time"] >= t0
+    if keep.sum() < 16:
+        raise SimError("too few points for the steady B")
+    isetb = float(d["isetb_a"][keep].mean())
+    ia = 4.0 * float(d["ia4_a"][keep].mean())
+    if not (isetb > 0 and ia > 0):
+        raise SimError(f"I_SETB {isetb:.3g} A and I_A {ia:.3g} A must both be positive")
+    b = isetb / ia
+    return b, 1.0 if B_RANGE[0] <= b <= B_RANGE[1] else 0.0
 
 
 def oscillator(name, t_stop_us, isetx, probes=PROBES, params="", extra=""):

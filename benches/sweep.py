@@ -4,7 +4,7 @@ ISETX for each frequency comes from the DC/AC tuning table of one DCC-CFA and th
 (no search by oscillator runs, DR-9); each point is then one run from EN, judged on its last 20
 cycles. THD counts harmonics 2 to 10 of both outputs. Power is from both supplies (VDDA, VDDD),
 averaged over the window, at the 2 MHz point (architecture 5.8). The steady B = I_SETB/I_A is
-printed beside its range 0.2 to 2.5 (DR-4)."""
+printed as b_<point>, with b_<point>_in_range = 1 when it lies in 0.2 to 2.5 (DR-4)."""
 
 import jqsim
 
@@ -14,7 +14,7 @@ rp, cn = jqsim.tuning_table()
 amps_i, amps_q, thds = [], [], []
 for f, tag, t_stop in POINTS:
     isetx = jqsim.isetx_for(f, rp, cn)
-    d = jqsim.oscillator(f"sweep_{tag}", t_stop, isetx, probes={**jqsim.PROBES, **jqsim.SUPPLY})
+    d = jqsim.oscillator(f"sweep_{tag}", t_stop, isetx, probes={**jqsim.PROBES, **jqsim.SUPPLY, **jqsim.B_PROBES})
     t = d["time"]
     t0 = t[-1] - 20.0 / f
     s = jqsim.measure.steady(t, d["out_i"], d["out_q"], d["vcmo"], t0, t[-1])
@@ -23,6 +23,9 @@ for f, tag, t_stop in POINTS:
     jqsim.emit("amp_i_mv", s["amp_i"] * 1e3)
     jqsim.emit("amp_q_mv", s["amp_q"] * 1e3)
     jqsim.emit("amp_match_pct", s["match_pct"])
+    b, b_ok = jqsim.steady_b(d, t0)
+    jqsim.emit(f"b_{tag}", b)
+    jqsim.emit(f"b_{tag}_in_range", b_ok)
     thd = max(s["thd_i_pct"], s["thd_q_pct"])
     jqsim.emit(f"thd_{tag}_pct", thd)
     amps_i.append(s["amp_i"])

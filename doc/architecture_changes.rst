@@ -105,3 +105,18 @@ C-1, with the excess-phase term tan(Phi/2) I_A).
 - *VKICK.* VKICK is driven by an NMOS follower from a reference VCM + 2 uA x 25 kohm (matched
   diode, equal 25 kohm bias resistor), not a divider tap: the core draws about 100 uA through
   the kick switch while the bias starts, and the 14.5 kohm tap fell to 0.4 V.
+
+G. A preset that follows the tuning (review of F, R3-1)
+-------------------------------------------------------
+*Sections 5.4 and 4 (jq_vi, jq_dcc_cfa's replica copy).* F's fixed preset left the kick to decay
+at 0.5 MHz (R3-1) and sat 1.29 times above the holding current at 2 MHz (R3-2). The preset is now
+I_preset = 1.167 IB - 0.175 I_A, where I_A = V_R/R' is the replica current that already sets B:
+DCC-CFA B's replica copy I_A/4 (its IAO pin, unused before) feeds jq_vi's new IAP pin; jq_vi
+mirrors a fifth of it and takes it from the replica current of 8/24 IB that sets VCP. At tt this
+gives 10.4 uA at 0.47 MHz (I_A 7 uA), 9.3 uA at 1 MHz (I_A 13.6 uA) and 7.4 uA at 2 MHz
+(I_A 24 uA): 1.10, 1.16 and 1.10 times the holding currents of F. The whole circuit at tt
+(scratch runs) starts from the kick at all three frequencies and settles at 1 and 2 MHz; at
+0.5 MHz the amplitude loop rings after the start (design notes), which the change does not
+address (R3-5). The terms follow IB and I_A, both rppd-referenced, so the ratio does not move
+with the resistors' corner; how the holding current moves with process and temperature is not
+measured yet (R3-3).

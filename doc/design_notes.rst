@@ -51,6 +51,28 @@ jq_agc_ota and jq_vi
   0.27 uS pair: the amplitude swung 330 to 610 mV. The peak detector decays slowly when the
   envelope falls, a lag the stand-in plant of the block bench does not have. Fix: R_Z kept at
   667 kohm.
+- *A fixed preset cannot serve the tuning range* (scratch whole-circuit runs at tt with fixed
+  ideal I_SETB): the current that holds the oscillation is 9.2 to 9.8 uA at 0.47 MHz, about
+  8.0 uA at 0.9 MHz and about 6.7 uA at 2 MHz. With 6 replica units (8.75 uA) the kick decayed
+  at 0.5 MHz and the start waited for the 64 us time-out; with 7 (10.3 uA) the 1 and 2 MHz starts
+  overshot into clipping. Fix (the review's R3-1): jq_vi takes the replica copy I_A/4 of DCC-CFA
+  B and sets the preset to 1.167 IB - 0.175 I_A: 9.3 uA at 1 MHz (1.16 times the holding
+  current), 10.4 uA at 0.47 MHz and 7.4 uA at 2 MHz (about 1.1 times).
+- *The loop still rings at 0.5 MHz* (tt, ISETX 2.77 uA, 132 us): after the start the amplitude
+  swings between about 350 and 870 mV with a period near 20 us and never settles; READY does not
+  come. Tried, each a whole-circuit run at 0.5 and 1 MHz: the first cut's 9 nA pair (1 MHz then
+  crawls: drift 4.9 %), C_AGC doubled with R_Z halved (1 MHz crawls: drift 14.6 %), the boost
+  at a quarter (0.5 MHz rings wider, down to 200 mV) and no boost (both crawl). Cause as read
+  from the runs: the amplitude clips near 1 V after the hand-over and the detector's output tops
+  out near 0.57 V, so a 2.5 times error is seen as 170 mV; when the amplitude falls, the hold
+  decays at a current proportional to f0 (DR-5), half as fast at 0.5 MHz as at 1 MHz, and lags, so the loop cuts I_SETB too
+  far. Open: a detector with range to the clipping level and a loop that acts on its
+  large-signal discharge (review R3-5); the startup, agc and sweep rows at 0.5 MHz stay unmet.
+- *'Timestep too small' at 2.373 us, the bias start,* in one variant (the 0.5u/10u pair, ISETX
+  2.77 uA, tt), with and without KLU and with a 1e12 ohm shunt; the same run went on with
+  reltol 2e-4, abstol 1e-11, a 1 ns step limit or the trap method. The transient at the bias
+  start sits at the edge of what the solver takes: a run that fails there voids its bench
+  (listed when it happens in the sign-off; not worked round).
 
 jq_bias, jq_vcm, jq_cmp, jq_ls_up, jq_ls_dn
 -------------------------------------------
