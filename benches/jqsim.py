@@ -49,13 +49,17 @@ def deck_head(title, klu=False):
     transients but reported a singular matrix at a resistor's inner node (then 'timestep too
     small') at the bias start with ISETX = 100 uA and at hard clipping (design notes), and cannot
     take a .nodeset on a node it has no matrix element for: the default solver unless asked."""
+    # the project's levels are copied in, not .included, so that run() puts the project's root
+    # in place of $ROOT in them too (jq_top's d_cosim names the logic's build by it)
+    levels = []
+    for rel in ("spice/jq_core.spice", "spice/jq_top.spice", "benches/jq_bench.spice"):
+        with open(os.path.join(ROOT, rel)) as fh:
+            levels.append(f"* --- {rel}\n" + fh.read())
     return "\n".join([
         f"* {title}",
         f".include {env('SIGNOFF_HEADER')}",
         f".include {env('SIGNOFF_NETLIST')}",
-        f".include {ROOT}/spice/jq_core.spice",
-        f".include {ROOT}/spice/jq_top.spice",
-        f".include {ROOT}/benches/jq_bench.spice",
+        *levels,
         ".options method=gear reltol=1e-4" + (" klu" if klu else ""),
         "",
     ])
@@ -80,6 +84,9 @@ def run(name, text, timeout_s=7200):
         low = line.lower()
         if low.startswith("error") or "fatal error" in low or "timestep too small" in low:
             raise SimError(f"ngspice {name}.sp: {line.strip()}")
+        # d_cosim warns, and runs on, when the logic did not load (its port counts read 0)
+        if "co-simulator" in low or ("cosim" in low and "warning" in low):
+            raise SimError(f"ngspice {name}.sp, the logic under d_cosim: {line.strip()}")
     return log
 
 
@@ -137,8 +144,9 @@ write {name}_state.raw
     return "\n".join(lines) + "\n"
 
 
-# ISETX points of the tuning table (uA), log-spaced over the stated range
-TABLE_UA = [1, 1.5, 2, 3, 5, 7, 10, 15, 20, 30, 50, 70, 100]
+# ISETX points of the tuning table (uA), about log-spaced over the stated range (each point is an
+# operating point and two AC runs; eight keep the trim near a minute at tt)
+TABLE_UA = [1, 2, 3, 5, 10, 20, 50, 100]
 
 
 def tuning_table():
@@ -187,7 +195,11 @@ cw nn 0 60f
     body += "\n".join(parts) + "\n"
     sets = nodesets("trim", body, t_us=10.0)
     dc = body.format(supply="dc {vdd}", supply_d="dc {vddd}", logic="dc {vddd}")
-    lines = [deck_head("trim: R' and node capacitance of one DCC-CFA against ISETX", klu=False), dc, sets]
+    # a 1e12 ohm shunt from every node to ground (1 pA/V) and no plain Newton start: at ff_hot
+    # the operating points from the nodesets otherwise failed ('Transient op failed') or took
+    # minutes each through failed gmin stepping (design notes)
+    lines = [deck_head("trim: R' and node capacitance of one DCC-CFA against ISETX", klu=False), dc, sets,
+             ".options rshunt=1e12 noopiter"]
     ctl = [".control", "set num_threads=1", "op"]
     for j, ua in enumerate(TABLE_UA):
         ctl += [

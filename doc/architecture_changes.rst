@@ -114,9 +114,15 @@ I_preset = 1.167 IB - 0.175 I_A, where I_A = V_R/R' is the replica current that 
 DCC-CFA B's replica copy I_A/4 (its IAO pin, unused before) feeds jq_vi's new IAP pin; jq_vi
 mirrors a fifth of it and takes it from the replica current of 8/24 IB that sets VCP. At tt this
 gives 10.4 uA at 0.47 MHz (I_A 7 uA), 9.3 uA at 1 MHz (I_A 13.6 uA) and 7.4 uA at 2 MHz
-(I_A 24 uA): 1.10, 1.16 and 1.10 times the holding currents of F. The whole circuit at tt
+(I_A 24 uA): against the brackets of F, 1.06 to 1.13 times the holding current at 0.47 MHz,
+about 1.16 at 1 MHz and 1.00 to 1.14 at 2 MHz (review R4-4). The whole circuit at tt
 (scratch runs) starts from the kick at all three frequencies and settles at 1 and 2 MHz; at
 0.5 MHz the amplitude loop rings after the start (design notes), which the change does not
-address (R3-5). The terms follow IB and I_A, both rppd-referenced, so the ratio does not move
-with the resistors' corner; how the holding current moves with process and temperature is not
-measured yet (R3-3).
+address (R3-5). At a fixed frequency I_A follows R_rppd x C (R' is set by the tuning), and the
+holding current's own I_A term is smaller (tan(Phi/2) about 0.08 at 2 MHz against the preset's
+0.175), so the ratio does move with the resistors' and capacitors' corners (review R4-2); it
+also falls with the replica's compression gamma at the cold, low-ISETX end (R4-1), and with the
+excess phase, which the holding currents put at Phi/2 = 3 to 5 degrees at 2 MHz, not the 1.5 of
+section 5.4 (R4-3). The holding current over process, temperature and the passives' corners,
+and the excess phase of a whole integrator at 2 MHz, are to be measured before the two
+coefficients are set again.

@@ -3,8 +3,9 @@ Design review
 
 The project's table of review findings: one row for each finding of the plan's review
 (*Juniper-quad: design review of the plan*, DR-1 to DR-10), of the second review of the plan
-(cases 1 to 3, R2-1 to R2-3), and of the review of the project's changes to the plan
-(*Changes to the plan of record*, rows C-n). Each row gives the failing case, its severity, the
+(cases 1 to 3, R2-1 to R2-3), and of the reviews of the project's changes to the plan
+(*Changes to the plan of record*: rows C-n for sections A to D, R3-n for section F, R4-n for
+section G). Each row gives the failing case, its severity, the
 fix or the reason for none, the test or run that covers it, and whether that run exists yet.
 "Exists" means the bench is in the sign-off configuration and runs in CI; what it measured is
 in the README's table of results with the run that made it.
@@ -31,8 +32,9 @@ in the README's table of results with the run that made it.
      - Crossover 10 kHz, zero 3 kHz: unwinding a 1.5 B_nom start preset takes 1.2 to 2 ms
        at 0.5 MHz, clipped all the while.
      - blocks startup at every corner; CI time
-     - I_A = V_R/R' from a replica X stage, so the preset (1.2 k V_R/R3) and the loop gain do
-       not move with tuning; crossover 40 kHz, zero 12 kHz, detector pole above 125 kHz.
+     - I_A = V_R/R' from a replica X stage, so the loop gain does not move with tuning; zero
+       8 kHz; a preset that follows the holding current (changes F, G); the OTA's pair at 44 nA
+       (crossover 85 kHz in the stand-in). Unmet at 0.5 MHz: the loop rings there (design notes).
      - startup at 0.5 MHz; agc; agcblk (project)
      - startup, agc: yes; crossings of the ranges: not yet
    * - DR-3
@@ -46,7 +48,7 @@ in the README's table of results with the run that made it.
      - blocks amplitude and THD at 2 MHz
      - R3 = 47 kohm (B_crit 0.31 at 2 MHz), B range 0.2 to 2.5, X-to-Z poles above 80 MHz.
      - dcc (X-to-Z phase at 2 MHz); sweep and quad2m with the steady B
-     - dcc: yes; steady B in sweep and quad2m: not yet (listed)
+     - yes (sweep and quad2m print b and b_in_range)
    * - DR-5
      - A fixed 1.3 us detector decay gives mean VPK/peak 0.815 at 0.5 MHz and 0.931 at 2 MHz;
        AMP_OK chatters at 0.5 MHz.
@@ -99,7 +101,7 @@ in the README's table of results with the run that made it.
      - The comparator gives AMP_LO and AMP_HI apart; AGC_RUN from AMP_LO alone; the window
        for READY and loss (change A).
      - sequence bench case 3 (tb/jq_ctrl_seq_tb.sv); startup at CLK 5 and 20 MHz
-     - sequence bench: yes; startup at 5 and 20 MHz: not yet (listed)
+     - yes (startup_5, startup_20 at tt)
    * - R2-2
      - KICK clamps only N1; N2 integrates 50 mV x w0 (0.63 V/us at 2 MHz) into clipping
        before the release.
@@ -113,14 +115,14 @@ in the README's table of results with the run that made it.
      - blocks startup at a fast clock
      - KICK 128 cycles, AMP_LO within 640 cycles, READY within 2048 (change C).
      - sequence bench (kick length, time-out); startup at CLK 20 MHz
-     - sequence bench: yes; startup at 20 MHz: not yet (listed)
+     - yes (startup_20 at tt)
    * - C-1
      - The replica's 50 mV V_R compresses near weak inversion: I_A = gamma V_R/R', gamma up to
        about 1.2 at ISETX = 1 uA, cold; the 1.2 preset then gives B/B_crit 0.98 to 1.02, a
        48 us growth, a FAULT at the 640-cycle time-out and a re-kick that repeats it forever.
      - risks startup and main at every corner
      - The grow time-out hands over to the amplitude loop instead of re-kicking (rtl/jq_ctrl.sv);
-       the preset ratio to be set from the measured gamma.
+       the preset follows I_A (change G), set from the holding currents measured at tt.
      - sequence bench case 5; startup; gamma in the dcc block bench
      - sequence bench: yes; gamma row: not yet (listed)
    * - C-2
@@ -138,3 +140,74 @@ in the README's table of results with the run that made it.
        shown in a bench of its own.
      - a CLK input-path bench
      - not yet (listed)
+   * - R3-1
+     - The fixed preset of change F lies below the holding current at 0.47 MHz: the kick decays
+       and the start waits for the 768-cycle time-out (153.6 us at CLK 5 MHz).
+     - blocks startup at 0.5 MHz
+     - Preset 1.167 IB - 0.175 I_A from DCC-CFA B's replica copy (change G): 1.10 times the
+       holding current at 0.47 MHz, tt.
+     - startup, startup_5, startup_20; tune at 1 uA
+     - yes
+   * - R3-2
+     - F's preset is 1.29 times the holding current at 2 MHz: clipping, VPK saturated, 63 to
+       75 us of unwind against the READY time-out.
+     - weakens a margin
+     - Change G: 1.10 times at 2 MHz, tt.
+     - quad2m, sweep at 2 MHz
+     - yes
+   * - R3-3
+     - 8 % between preset and holding current at 1 MHz typical; a colder corner's holding
+       current could exceed the preset and the start would wait for the time-out.
+     - risks main at a corner
+     - Change G raises it to 1.16 at tt; the holding current over process and temperature is
+       not measured yet.
+     - main at every corner; a block row of the holding current (listed)
+     - main: yes; holding-current row: not yet (listed)
+   * - R3-4
+     - The crossover near 85 kHz sits next to the 100 kHz supply tone: amplitude-loop peaking
+       raises the AM sideband, -45 to about -43 dBc.
+     - weakens a margin
+     - None yet: lowering the crossover made the whole circuit crawl at 1 MHz (design notes).
+     - psrr at every corner
+     - yes
+   * - R3-5
+     - Loop stability shown only at 1 MHz, typical; the stand-in lacks the detector's
+       large-signal discharge, which the whole circuit's limit cycle with R_Z halved exposed.
+     - blocks agc and startup at 0.5 MHz
+     - Open: the loop rings at 0.5 MHz (design notes); a detector with range to clipping and a
+       stand-in with its discharge are the next step.
+     - agc at 0.5 and 2 MHz; startup; sweep at 0.5 MHz
+     - yes (unmet at 0.5 MHz)
+   * - R4-1
+     - G's preset falls with the replica's compression gamma while the holding current at
+       0.5 MHz rises with it: at ff, -20 C (gamma about 1.2) the ratio is 1.02, so the kick may
+       decay and the start wait for the time-out.
+     - blocks startup at a corner
+     - Open: set the constant term from gamma measured at the cold, low-ISETX end (ratio at
+       least 1.1 there).
+     - startup and startup_5 at every corner; the gamma row (listed)
+     - startup: yes; gamma row: not yet (listed)
+   * - R4-2
+     - At a fixed frequency I_A follows R_rppd x C, and the preset's I_A slope (0.175) exceeds
+       the holding current's (about 0.08): rppd and C +10 % give 1.03 (or 0.96) at 2 MHz, -10 %
+       leave 1.64 uA of excess at 1 MHz.
+     - weakens a margin
+     - G's claim corrected; the slopes to be set again from measured holding currents at the
+       passives' corners.
+     - main, quad2m, agc at every corner
+     - yes
+   * - R4-3
+     - The holding currents imply Phi/2 = 3 to 5 degrees at 2 MHz, three times the plan's 1.5;
+       its spread with device speed moves the 2 MHz ratio from 1.03 to 1.19.
+     - weakens a margin
+     - Open: measure a whole integrator's phase at 2 MHz at ss, 85 C and ff, -20 C; correct the
+       plan's figure.
+     - dcc (X-to-Z phase only, 0.94 degrees at tt); a whole-integrator phase row (listed)
+     - dcc: yes; integrator row: not yet (listed)
+   * - R4-4
+     - G quoted single margins where F measured only brackets.
+     - cosmetic
+     - G states the brackets.
+     - (text)
+     - yes
+
