@@ -137,3 +137,25 @@ Whole circuit
   run that clipped hard; tt): both with ngspice's KLU solver, which the kit's own .spiceinit
   leaves off. The same 100 uA run went on with the default solver. Fix: the benches use the
   default solver (KLU had saved about 13 % of the time).
+- *Every command bench ran with the logic dead* (first whole sign-off run: the outputs stayed
+  at VCM, I_SETB and I_A at zero, in sweep, quad2m and the rest): their decks .included
+  jq_top.spice, whose d_cosim names the logic's build by $ROOT, and only the deck's own text had
+  $ROOT replaced. ngspice warned ('mismatched XSPICE/co-simulator input counts: 5/0') and ran on.
+  Fix: the benches copy the project's levels into the deck, and a d_cosim warning fails the run.
+  The main bench (a plain deck, whose includes the sign-off copies in) was not affected.
+- *The tuning table's operating points failed or crawled at ff_hot* ('Transient op failed,
+  timestep too small' in one run, minutes a point in another): Newton from the nodesets and gmin
+  stepping failed at every ISETX. Fix in the bench: a 1e12 ohm shunt, no plain Newton start
+  (noopiter) and eight table points; about 4 minutes at ff_hot.
+- *No frequency at ISETX = 1 uA* (tune, every corner and temperature, 100 us with CLK 20 MHz):
+  at 1 uA the preset lies below the holding current, the kick decays, and the oscillation that
+  the time-out's hand-over grows has only one or two whole cycles, or unequal ones, in the last
+  20 us. Open, with the preset's constant term (review R4-1).
+- *'Timestep too small' at 2.373 us in two of ten mismatch samples of quad2m at tt* (sign-off
+  run): the logic's OSC_EN and KICK leave their dac bridges together and cross the kit buffer
+  cells' thresholds there (the fastest nodes in the last accepted steps were the two buffer
+  inputs, 0.12 V/ns), and both level shifters fire at once while the bias starts. The same
+  stop came in sweep's 0.5 MHz run at tt. Each passed with a 40 ns bridge ramp or reltol 2e-4
+  (a 20 ns ramp and the trap method did not always). Fix: 2 kohm between each bridge and its
+  buffer cell, the register's output resistance, which the ideal bridge source lacked; the
+  three failing runs then passed the bias start (scratch runs to 3 us).

@@ -38,8 +38,16 @@ a_ctrl [CLK rst_l en_l lo_l hi_l] [osc_l kick_l agc_l ready_l fault_l] jq_ctrl_c
 * outputs of the logic: the registers' outputs, then one kit buffer cell each, which makes the
 * real edge. The bridge's 10 ns ramp only feeds the buffer's gate: with a 1 ns ramp ngspice 45
 * stopped with 'timestep too small' at the first output edge of the whole circuit (design notes).
-a_out [osc_l kick_l agc_l ready_l fault_l] [osc_q kick_q agc_q ready_q fault_q] jq_out_bridge
+* 2 kohm stands for the register's output resistance (a kit flip-flop's Q at 1.2 V): with the
+* bridge's ideal source straight on the buffers' gates, runs still stopped there now and then
+* when OSC_EN and KICK switched together (design notes).
+a_out [osc_l kick_l agc_l ready_l fault_l] [osc_r kick_r agc_r ready_r fault_r] jq_out_bridge
 .model jq_out_bridge dac_bridge out_low=0 out_high={vddd} t_rise=10n t_fall=10n
+r_osc   osc_r   osc_q   2k
+r_kick  kick_r  kick_q  2k
+r_agc   agc_r   agc_q   2k
+r_ready ready_r ready_q 2k
+r_fault fault_r fault_q 2k
 xbo_osc   osc_en_d  osc_q   VDDD VSS sg13g2_buf_1
 xbo_kick  kick_d    kick_q  VDDD VSS sg13g2_buf_1
 xbo_agc   agc_run_d agc_q   VDDD VSS sg13g2_buf_1
