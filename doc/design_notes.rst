@@ -158,4 +158,5 @@ Whole circuit
   stop came in sweep's 0.5 MHz run at tt. Each passed with a 40 ns bridge ramp or reltol 2e-4
   (a 20 ns ramp and the trap method did not always). Fix: 2 kohm between each bridge and its
   buffer cell, the register's output resistance, which the ideal bridge source lacked; the
-  three failing runs then passed the bias start (scratch runs to 3 us).
+  three failing runs then passed the bias start (scratch runs to 3 us). In the next sign-off
+  run one other mismatch sample (tt sample 3 of quad2m) still stopped there: open (pending).
