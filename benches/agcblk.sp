@@ -36,17 +36,17 @@ xvi vddv 0 ibv vc run runb isba isbb vcp iap jq_vi
 
 * ISETB loads as in the DCC-CFA: NMOS diodes to VSS, sensed by 0 V sources
 vsa isba na 0
-xla na na 0 0 sg13_hv_nmos w=10u l=2u ng=1 m=1
+xla na na 0 0 sg13_hv_nmos w=10u l=2u ng=1
 vsb isbb nb 0
-xlb nb nb 0 0 sg13_hv_nmos w=10u l=2u ng=1 m=1
+xlb nb nb 0 0 sg13_hv_nmos w=10u l=2u ng=1
 
 * probe (bench only): the I_SETB that VC would give, a copy of jq_vi's NM + RM driven through an ideal unity
 * buffer so that it does not load VC; compared with its value at the end of the preset
 eprb pg 0 vc 0 1
 vpp vddp 0 pwl(0 {pwr0*vdd} 1u {vdd})
 vpm vddp pd 0
-xpm pd pg ps 0 sg13_hv_nmos w=24u l=4u ng=6 m=1
-xprm ps 0 0 rppd w=1u l=464u b=0 m=1
+xpm pd pg ps 0 sg13_hv_nmos w=24u l=4u ng=6
+xprm ps 0 0 rppd w=1u l=464u b=0
 
 * stand-in: envelope integrator (1 uF, its 1 ms leak and clamps only for a well-posed operating point) and detector pole, bench stimulus only; vpksel=0 gives VPK = AREF (bump run)
 bint 0 aenv i = ({kp*1e-6})*(i(vsa)-({icrit}))

@@ -28,7 +28,7 @@ renb enb0 ENB 1k
 vy Y VCM dc 0 ac 1 sin(0 0 1meg)
 * X: R1 = 250 ohm rppd to VCM, the 0 V source reads Ix (current out of X)
 vxm X xr1 0
-xr1 xr1 VCM 0 rppd w=2u l=1.66u m=1 b=0
+xr1 xr1 VCM 0 rppd w=2u l=1.66u b=0
 * Z outputs held at VCM; i(vz*) = current out of the pin
 vzp ZP VCM 0
 vzn ZN VCM 0

@@ -168,18 +168,18 @@ xls1 VDDA 0 VDDD VDDD osc_en osc_enb jq_ls_up
 xls2 VDDA 0 VDDD 0 kick kickb jq_ls_up
 xbias VDDA 0 ibias osc_en osc_enb ib_dca ib_dcb ib_vcm ib_pk ib_ota ib_vi ib_cmp jq_bias
 * the unused bias outputs into PMOS diodes of their own
-xdummy_pk VDDA ib_pk VDDA VDDA sg13_hv_pmos w=2u l=2u ng=1 m=1
-xdummy_ota VDDA ib_ota VDDA VDDA sg13_hv_pmos w=2u l=2u ng=1 m=1
-xdummy_vi VDDA ib_vi VDDA VDDA sg13_hv_pmos w=2u l=2u ng=1 m=1
-xdummy_cmp VDDA ib_cmp VDDA VDDA sg13_hv_pmos w=2u l=2u ng=1 m=1
-xdummy_dcb VDDA ib_dcb VDDA VDDA sg13_hv_pmos w=2u l=2u ng=1 m=1
+xdummy_pk VDDA ib_pk VDDA VDDA sg13_hv_pmos w=2u l=2u ng=1
+xdummy_ota VDDA ib_ota VDDA VDDA sg13_hv_pmos w=2u l=2u ng=1
+xdummy_vi VDDA ib_vi VDDA VDDA sg13_hv_pmos w=2u l=2u ng=1
+xdummy_cmp VDDA ib_cmp VDDA VDDA sg13_hv_pmos w=2u l=2u ng=1
+xdummy_dcb VDDA ib_dcb VDDA VDDA sg13_hv_pmos w=2u l=2u ng=1
 xvcm VDDA 0 ib_vcm osc_en osc_enb vcm vcm vcmo vcmo vkick jq_vcm
 * Y at VCM with the AC drive; node N at VCM with its own AC drive
 vy y vcm dc 0 ac 0
 vn nn vcm dc 0 ac 0
 xdut VDDA 0 vcm ib_dca isetx isetb osc_en osc_enb y x vcm nn nn nn out iao jq_dcc_cfa
 vx x xr dc 0
-xr1 xr vcm 0 rppd w={{jq_r1_w}} l={{jq_r1_l}} b=0 m=1
+xr1 xr vcm 0 rppd w={{jq_r1_w}} l={{jq_r1_l}} b=0
 rlo out vcmo 50k
 clo out vcmo 5p
 viao vcm iao dc 0
@@ -188,10 +188,10 @@ cw nn 0 60f
 """
     parts = []
     for i in range(1, 9):
-        parts.append(f"xc{i} nn 0 cap_cmim w={{{{jq_cu_w}}}} l={{{{jq_cu_l}}}} m=1")
+        parts.append(f"xc{i} nn 0 cap_cmim w={{{{jq_cu_w}}}} l={{{{jq_cu_l}}}}")
     nodes = ["nn"] + [f"r{i}" for i in range(1, 8)] + ["vcm"]
     for i in range(8):
-        parts.append(f"xr3_{i} {nodes[i]} {nodes[i + 1]} 0 rppd w={{{{jq_r3u_w}}}} l={{{{jq_r3u_l}}}} b=0 m=1")
+        parts.append(f"xr3_{i} {nodes[i]} {nodes[i + 1]} 0 rppd w={{{{jq_r3u_w}}}} l={{{{jq_r3u_l}}}} b=0")
     body += "\n".join(parts) + "\n"
     sets = nodesets("trim", body, t_us=10.0)
     dc = body.format(supply="dc {vdd}", supply_d="dc {vddd}", logic="dc {vddd}")

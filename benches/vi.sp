@@ -22,9 +22,9 @@ xdut vdda 0 ib vc run runb isba isbb vcp iap jq_vi
 
 vsa isba na 0
 vsh na nd 0
-xla nd nd 0 0 sg13_hv_nmos w=10u l=2u ng=1 m=1
+xla nd nd 0 0 sg13_hv_nmos w=10u l=2u ng=1
 vsb isbb nb 0
-xlb nb nb 0 0 sg13_hv_nmos w=10u l=2u ng=1 m=1
+xlb nb nb 0 0 sg13_hv_nmos w=10u l=2u ng=1
 
 .options method=gear reltol=1e-4
 .control

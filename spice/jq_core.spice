@@ -39,43 +39,43 @@ xa VDDA VSS VCM ib_dca ISETX1 isba osc_en osc_enb tapq xa_x VCM n1 n2 n1 OUT_I i
 * ZN unused, returned to VCM; its replica copy I_A/4 (IAO) sets the tracking part of jq_vi's preset
 xb VDDA VSS VCM ib_dcb ISETX2 isbb osc_en osc_enb tapi xb_x n2 VCM n1 n2 OUT_Q iao_b jq_dcc_cfa
 * R1 of each half, X to VCM
-xr1a xa_x VCM VSS rppd w={jq_r1_w} l={jq_r1_l} b=0 m=1
-xr1b xb_x VCM VSS rppd w={jq_r1_w} l={jq_r1_l} b=0 m=1
+xr1a xa_x VCM VSS rppd w={jq_r1_w} l={jq_r1_l} b=0
+xr1b xb_x VCM VSS rppd w={jq_r1_w} l={jq_r1_l} b=0
 * C1 on N1, C2 on N2: eight units each (repeated, so that mismatch samples each unit)
-xc1_1 n1 VSS cap_cmim w={jq_cu_w} l={jq_cu_l} m=1
-xc1_2 n1 VSS cap_cmim w={jq_cu_w} l={jq_cu_l} m=1
-xc1_3 n1 VSS cap_cmim w={jq_cu_w} l={jq_cu_l} m=1
-xc1_4 n1 VSS cap_cmim w={jq_cu_w} l={jq_cu_l} m=1
-xc1_5 n1 VSS cap_cmim w={jq_cu_w} l={jq_cu_l} m=1
-xc1_6 n1 VSS cap_cmim w={jq_cu_w} l={jq_cu_l} m=1
-xc1_7 n1 VSS cap_cmim w={jq_cu_w} l={jq_cu_l} m=1
-xc1_8 n1 VSS cap_cmim w={jq_cu_w} l={jq_cu_l} m=1
-xc2_1 n2 VSS cap_cmim w={jq_cu_w} l={jq_cu_l} m=1
-xc2_2 n2 VSS cap_cmim w={jq_cu_w} l={jq_cu_l} m=1
-xc2_3 n2 VSS cap_cmim w={jq_cu_w} l={jq_cu_l} m=1
-xc2_4 n2 VSS cap_cmim w={jq_cu_w} l={jq_cu_l} m=1
-xc2_5 n2 VSS cap_cmim w={jq_cu_w} l={jq_cu_l} m=1
-xc2_6 n2 VSS cap_cmim w={jq_cu_w} l={jq_cu_l} m=1
-xc2_7 n2 VSS cap_cmim w={jq_cu_w} l={jq_cu_l} m=1
-xc2_8 n2 VSS cap_cmim w={jq_cu_w} l={jq_cu_l} m=1
+xc1_1 n1 VSS cap_cmim w={jq_cu_w} l={jq_cu_l}
+xc1_2 n1 VSS cap_cmim w={jq_cu_w} l={jq_cu_l}
+xc1_3 n1 VSS cap_cmim w={jq_cu_w} l={jq_cu_l}
+xc1_4 n1 VSS cap_cmim w={jq_cu_w} l={jq_cu_l}
+xc1_5 n1 VSS cap_cmim w={jq_cu_w} l={jq_cu_l}
+xc1_6 n1 VSS cap_cmim w={jq_cu_w} l={jq_cu_l}
+xc1_7 n1 VSS cap_cmim w={jq_cu_w} l={jq_cu_l}
+xc1_8 n1 VSS cap_cmim w={jq_cu_w} l={jq_cu_l}
+xc2_1 n2 VSS cap_cmim w={jq_cu_w} l={jq_cu_l}
+xc2_2 n2 VSS cap_cmim w={jq_cu_w} l={jq_cu_l}
+xc2_3 n2 VSS cap_cmim w={jq_cu_w} l={jq_cu_l}
+xc2_4 n2 VSS cap_cmim w={jq_cu_w} l={jq_cu_l}
+xc2_5 n2 VSS cap_cmim w={jq_cu_w} l={jq_cu_l}
+xc2_6 n2 VSS cap_cmim w={jq_cu_w} l={jq_cu_l}
+xc2_7 n2 VSS cap_cmim w={jq_cu_w} l={jq_cu_l}
+xc2_8 n2 VSS cap_cmim w={jq_cu_w} l={jq_cu_l}
 * R3 of N1: seven units N1 -> tapI, one unit tapI -> VCM
-xr3i_1 n1   r3i1 VSS rppd w={jq_r3u_w} l={jq_r3u_l} b=0 m=1
-xr3i_2 r3i1 r3i2 VSS rppd w={jq_r3u_w} l={jq_r3u_l} b=0 m=1
-xr3i_3 r3i2 r3i3 VSS rppd w={jq_r3u_w} l={jq_r3u_l} b=0 m=1
-xr3i_4 r3i3 r3i4 VSS rppd w={jq_r3u_w} l={jq_r3u_l} b=0 m=1
-xr3i_5 r3i4 r3i5 VSS rppd w={jq_r3u_w} l={jq_r3u_l} b=0 m=1
-xr3i_6 r3i5 r3i6 VSS rppd w={jq_r3u_w} l={jq_r3u_l} b=0 m=1
-xr3i_7 r3i6 tapi VSS rppd w={jq_r3u_w} l={jq_r3u_l} b=0 m=1
-xr3i_8 tapi VCM  VSS rppd w={jq_r3u_w} l={jq_r3u_l} b=0 m=1
+xr3i_1 n1   r3i1 VSS rppd w={jq_r3u_w} l={jq_r3u_l} b=0
+xr3i_2 r3i1 r3i2 VSS rppd w={jq_r3u_w} l={jq_r3u_l} b=0
+xr3i_3 r3i2 r3i3 VSS rppd w={jq_r3u_w} l={jq_r3u_l} b=0
+xr3i_4 r3i3 r3i4 VSS rppd w={jq_r3u_w} l={jq_r3u_l} b=0
+xr3i_5 r3i4 r3i5 VSS rppd w={jq_r3u_w} l={jq_r3u_l} b=0
+xr3i_6 r3i5 r3i6 VSS rppd w={jq_r3u_w} l={jq_r3u_l} b=0
+xr3i_7 r3i6 tapi VSS rppd w={jq_r3u_w} l={jq_r3u_l} b=0
+xr3i_8 tapi VCM  VSS rppd w={jq_r3u_w} l={jq_r3u_l} b=0
 * R3 of N2: the same, N2 -> tapQ -> VCM
-xr3q_1 n2   r3q1 VSS rppd w={jq_r3u_w} l={jq_r3u_l} b=0 m=1
-xr3q_2 r3q1 r3q2 VSS rppd w={jq_r3u_w} l={jq_r3u_l} b=0 m=1
-xr3q_3 r3q2 r3q3 VSS rppd w={jq_r3u_w} l={jq_r3u_l} b=0 m=1
-xr3q_4 r3q3 r3q4 VSS rppd w={jq_r3u_w} l={jq_r3u_l} b=0 m=1
-xr3q_5 r3q4 r3q5 VSS rppd w={jq_r3u_w} l={jq_r3u_l} b=0 m=1
-xr3q_6 r3q5 r3q6 VSS rppd w={jq_r3u_w} l={jq_r3u_l} b=0 m=1
-xr3q_7 r3q6 tapq VSS rppd w={jq_r3u_w} l={jq_r3u_l} b=0 m=1
-xr3q_8 tapq VCM  VSS rppd w={jq_r3u_w} l={jq_r3u_l} b=0 m=1
+xr3q_1 n2   r3q1 VSS rppd w={jq_r3u_w} l={jq_r3u_l} b=0
+xr3q_2 r3q1 r3q2 VSS rppd w={jq_r3u_w} l={jq_r3u_l} b=0
+xr3q_3 r3q2 r3q3 VSS rppd w={jq_r3u_w} l={jq_r3u_l} b=0
+xr3q_4 r3q3 r3q4 VSS rppd w={jq_r3u_w} l={jq_r3u_l} b=0
+xr3q_5 r3q4 r3q5 VSS rppd w={jq_r3u_w} l={jq_r3u_l} b=0
+xr3q_6 r3q5 r3q6 VSS rppd w={jq_r3u_w} l={jq_r3u_l} b=0
+xr3q_7 r3q6 tapq VSS rppd w={jq_r3u_w} l={jq_r3u_l} b=0
+xr3q_8 tapq VCM  VSS rppd w={jq_r3u_w} l={jq_r3u_l} b=0
 
 * --- amplitude loop -----------------------------------------------------------------------
 * full-wave detector of OUT_I and OUT_Q, discharge current I_A/4 from the replica of A

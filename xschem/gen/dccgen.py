@@ -6,23 +6,12 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import banner  # noqa: E402
+import kit  # noqa: E402
 
 PORTS = "VDDA VSS VCM IB ISETX ISETB EN ENB Y X ZP ZN ZB W O IAO".split()
-Z1, Z2 = 0.34e-6, 0.38e-6
 
 
-def junction(w, ng):
-    """kit formula (sg13g2_moshv_mod.lib) for as/ad/ps/pd of a device of total width w and ng fingers"""
-    wf = w / ng
-    if ng % 2 == 1:
-        a = wf * (Z1 + (ng - 1) / 2 * Z2)
-        p = 2 * (wf * ((ng - 1) / 2 + 1) + Z1 + (ng - 1) / 2 * Z2)
-        return a, a, p, p
-    as_ = wf * (2 * Z1 + max(0, (ng - 2) / 2) * Z2)
-    ad = wf * Z2 / 2 * ng
-    ps = 2 * (wf * (2 + max(ng - 2, 0) / 2) + 2 * Z1 + max(ng - 2, 0) / 2 * Z2)
-    pd = (wf + Z2) * ng
-    return as_, ad, ps, pd
+junction = kit.junction
 
 
 def eng(x):

@@ -10,8 +10,8 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import banner  # noqa: E402
+import kit  # noqa: E402
 
-Z1, Z2 = 0.34, 0.38  # kit diffusion lengths (um), sg13g2_moshv_mod.lib
 
 
 def um(v):
@@ -21,17 +21,8 @@ def um(v):
 
 
 def junctions(w, ng):
-    """as, ad, ps, pd (um2, um) by the kit's formula in sg13g2_moshv_mod.lib"""
-    wf = w / ng
-    if ng % 2 == 1:
-        a = wf * (Z1 + (ng - 1) / 2 * Z2)
-        p = 2 * (wf * ((ng - 1) / 2 + 1) + Z1 + (ng - 1) / 2 * Z2)
-        return a, a, p, p
-    as_ = wf * (2 * Z1 + max(0, (ng - 2) / 2) * Z2)
-    ad = wf * Z2 / 2 * ng
-    ps = 2 * (wf * (2 + max(ng - 2, 0) / 2) + 2 * Z1 + max(ng - 2, 0) / 2 * Z2)
-    pd = (wf + Z2) * ng
-    return as_, ad, ps, pd
+    """as, ad, ps, pd in um2 and um (w in um)"""
+    return kit.junction(w, ng, kit.Z_UM)
 
 
 class Cell:
