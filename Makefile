@@ -2,7 +2,6 @@
 #   make            the main bench at tt (prints its figures)
 #   make test       the project's tests
 #   make netlist    xschem leaf cells -> build/xschem/<cell>.spice
-#   make gen        regenerate the generated leaf cells from xschem/gen/ (all but jq_kick)
 #   make sim BENCH=sweep [CORNER=tt]   one bench at one corner
 #   make signoff    signoff run on every configuration in signoff/
 
@@ -15,14 +14,10 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1
 CORNER ?= tt
 BENCH  ?= main
 
-.PHONY: all main netlist gen rtl sim signoff test clean
+.PHONY: all main netlist rtl sim signoff test clean
 all: main
 
 netlist: $(NETS)
-
-# the generated .sch/.sym are committed; this rewrites them from their sources
-gen:
-	python3 xschem/gen/all.py
 
 # the logic, compiled for d_cosim (whole-circuit decks) and its sequence bench
 rtl: build/rtl/jq_ctrl

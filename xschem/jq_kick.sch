@@ -12,30 +12,22 @@ PMOS 10u/0.5u (4 fingers): Vsg 1.1 V or more at every supply (KICKB low is at mo
 the body effect of a well at VDDA; NMOS 4u/0.6u (2 fingers) helps at the high supply. Off, they
 add about 15 fF to N1, N2 (counted in the node's 0.4 pF). Wells at VDDA, bodies at VSS: no
 junction at N forward biased.} -400 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1 l=0.6u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p ad=0.76p ps=9.36u pd=4.76u}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1 l=0.6u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=p1 lab=N1}
 C {lab_pin.sym} -20 0 0 0 {name=p2 lab=KICK}
 C {lab_pin.sym} 20 30 0 1 {name=p3 lab=VKICK}
 C {lab_pin.sym} 20 0 0 1 {name=p4 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=M2 l=0.5u w=10u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.65p ad=1.9p ps=17.1u pd=11.5u}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=M2 l=0.5u w=10u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=p5 lab=VKICK}
 C {lab_pin.sym} 180 0 0 0 {name=p6 lab=KICKB}
 C {lab_pin.sym} 220 30 0 1 {name=p7 lab=N1}
 C {lab_pin.sym} 220 0 0 1 {name=p8 lab=VDDA}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=M3 l=0.6u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p ad=0.76p ps=9.36u pd=4.76u}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=M3 l=0.6u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=p9 lab=N2}
 C {lab_pin.sym} -20 200 0 0 {name=p10 lab=KICK}
 C {lab_pin.sym} 20 230 0 1 {name=p11 lab=VCM}
 C {lab_pin.sym} 20 200 0 1 {name=p12 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 200 0 0 {name=M4 l=0.5u w=10u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.65p ad=1.9p ps=17.1u pd=11.5u}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 200 0 0 {name=M4 l=0.5u w=10u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 170 0 1 {name=p13 lab=VCM}
 C {lab_pin.sym} 180 200 0 0 {name=p14 lab=KICKB}
 C {lab_pin.sym} 220 230 0 1 {name=p15 lab=N2}

@@ -88,15 +88,14 @@ that everything that failed stands in `signoff/pending`.
     make test     # the project's tests
 
 Other targets: `make sim BENCH=sweep CORNER=ss_cold` (one bench at one corner),
-`make signoff` (`signoff run` on every configuration in signoff/), `make netlist`, `make gen`
-(rewrites the generated leaf cells, all but jq_kick, from their sources in xschem/gen/; a test
-checks that the committed cells are what their sources give).
+`make signoff` (`signoff run` on every configuration in signoff/), `make netlist`. The leaf
+schematics in xschem/ are the sources, edited in xschem.
 CI is `.ci/run`: it installs what it uses, builds from source, runs `make test`, then
 `signoff run` on each configuration and prints `signoff/pending`.
 
 ## Layout of the repository
 
-    xschem/     leaf cells (.sch and .sym), the project's xschemrc; gen/ their generators and sources
+    xschem/     leaf cells (.sch and .sym), the project's xschemrc
     spice/      jq_core.spice (the loop) and jq_top.spice (the pins and the logic under d_cosim)
     benches/    one deck or command per bench of the sign-off; measure.py; jqsim.py
     rtl/ tb/    jq_ctrl.sv and its sequence bench
