@@ -4,8 +4,12 @@
 #   make netlist    xschem leaf cells -> build/xschem/<cell>.spice
 #   make sim BENCH=sweep [CORNER=tt]   one bench at one corner
 #   make signoff    signoff run on every configuration in signoff/
+#   make integ-check  the whole-circuit benches' integration against a finer reference (not in CI;
+#                   writes doc/integration.rst)
 
 SHELL  := /bin/bash
+# a recipe that fails leaves no target behind (a half-written netlist never counts as built)
+.DELETE_ON_ERROR:
 PDK    ?= ihp-sg13g2
 export PDK
 CELLS  := $(basename $(notdir $(wildcard xschem/jq_*.sch)))
@@ -14,7 +18,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1
 CORNER ?= tt
 BENCH  ?= main
 
-.PHONY: all main netlist rtl sim signoff test clean
+.PHONY: all main netlist rtl sim signoff test clean integ-check
 all: main
 
 netlist: $(NETS)
@@ -29,6 +33,7 @@ build/rtl/jq_ctrl_seq_tb: rtl/jq_ctrl.sv tb/jq_ctrl_seq_tb.sv
 	iverilog -g2012 -Wall -o $@ $^
 
 build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
+	@[ -n "$$PDK_ROOT" ] && [ -d "$$PDK_ROOT/ihp-sg13g2/libs.tech/xschem" ] || { echo "PDK_ROOT must point at the IHP kit (PDK_ROOT/ihp-sg13g2)" >&2; exit 1; }
 	@mkdir -p build/xschem $(HOME)/.xschem
 	$(XSCHEM) -o build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line" >&2; rm -f $@; exit 1; }
@@ -44,7 +49,11 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: netlist rtl
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
-test: netlist build/rtl/jq_ctrl_seq_tb
+integ-check: netlist rtl
+	python3 benches/integ_check.py $(BENCHES)
+
+# the tests need no kit and no simulator: measurement code, bench scripts' worst-picks, the logic
+test: build/rtl/jq_ctrl_seq_tb
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
 	vvp -n build/rtl/jq_ctrl_seq_tb
 

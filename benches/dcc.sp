@@ -4,6 +4,9 @@
 * Points: "0.5 MHz" = the ISETX that gives R' = 7.4 kohm, "2 MHz" = the ISETX that gives R' = 1.84 kohm,
 * found by an AC sweep of ISETX (25 log steps, 1 to 100 uA) and log-log interpolation.
 
+* the core's passives (R1 among them): one R1 for the core and this bench
+.include $ROOT/spice/jq_core.spice
+
 xdut VDDA 0 VCM IB ISETX ISETB EN ENB Y X ZP ZN ZB W O IAO jq_dcc_cfa
 
 vdda VDDA 0 {vdd}
@@ -28,7 +31,7 @@ renb enb0 ENB 1k
 vy Y VCM dc 0 ac 1 sin(0 0 1meg)
 * X: R1 = 250 ohm rppd to VCM, the 0 V source reads Ix (current out of X)
 vxm X xr1 0
-xr1 xr1 VCM 0 rppd w=2u l=1.66u b=0
+xr1 xr1 VCM 0 rppd w={jq_r1_w} l={jq_r1_l} b=0
 * Z outputs held at VCM; i(vz*) = current out of the pin
 vzp ZP VCM 0
 vzn ZN VCM 0
@@ -134,6 +137,11 @@ while j < 2
   end
   let j = j + 1
 end
+* no crossing: the bench cannot place its bias points, and stops with an error (never runs on with -1)
+if (isp[0] < 0) | (isp[1] < 0)
+  echo "error: R' never crosses 7.4 or 1.84 kohm between 1 and 100 uA; no bias point"
+  quit 1
+end
 let is05 = isp[0]
 let is2 = isp[1]
 let is05u = is05*1e6
@@ -216,19 +224,20 @@ while j < 2
   end
   setplot const
   alter iisb dc = 8.5u
-  * X-to-Z phase at 2 MHz (2 MHz point): lag of ZP, -ZN, ZB against Ix; and Y to Ix
+  * X-to-Z phase at 2 MHz (2 MHz point): lag of ZP, -ZN, ZB against Ix (the row: the largest magnitude); and Y to Ix
   if j = 1
     ac lin 1 2meg 2meg
     let pzp = -180/pi*cph(vzp#branch/vxm#branch)
     let pzn = -180/pi*cph(-vzn#branch/vxm#branch)
     let pzb = -180/pi*cph(vzb#branch/vxm#branch)
     let pyx = -180/pi*cph(vxm#branch)
-    let pw = pzp
-    if pzn > pw
-      let pw = pzn
+    * the row takes the largest magnitude: a lead counts as much as a lag
+    let pw = abs(pzp)
+    if abs(pzn) > pw
+      let pw = abs(pzn)
     end
-    if pzb > pw
-      let pw = pzb
+    if abs(pzb) > pw
+      let pw = abs(pzb)
     end
     echo "phase_zp_2m_deg = $&pzp"
     echo "phase_zn_2m_deg = $&pzn"

@@ -11,7 +11,6 @@ non-zero when a simulation fails.
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 
@@ -21,6 +20,21 @@ sys.path.insert(0, HERE)
 import measure  # noqa: E402
 
 K = 8  # tap ratio of the R3 dividers (spice/jq_core.spice)
+
+# Integration of the whole-circuit runs (design review FC-6): the trapezoidal rule with a 10 ns
+# maximum step took 0.62 times the CPU of gear at 5 ns on main at tt with the same figures
+# (frequency 0.004 %, amplitude 0.02 %, THD 0.001 points). The
+# reference that each bench is checked against (make integ-check, recorded in doc/integration.rst,
+# not in CI) is gear with a 2.5 ns maximum step: JQ_INTEG=ref selects it.
+INTEG = {"run": ("trap", "10n"), "ref": ("gear", "2.5n")}
+
+
+def integ():
+    """(method, maximum step) of the whole-circuit runs: 'run' unless JQ_INTEG=ref."""
+    key = os.environ.get("JQ_INTEG", "run")
+    if key not in INTEG:
+        raise SimError(f"JQ_INTEG={key!r}: want one of {sorted(INTEG)}")
+    return INTEG[key]
 
 
 class SimError(RuntimeError):
@@ -35,11 +49,18 @@ def env(name):
 
 
 def run_dir():
+    """The bench's run folder, with ngspice's start-up file: the kit's, after one line that keeps
+    every run on one thread. num_threads only acts when it is set before the circuit is read (in
+    the start-up file, not in .control): without it the PSP models ran on two threads, 1.35 times
+    faster for 1.85 times the CPU (design notes)."""
     d = env("SIGNOFF_DIR")
     os.makedirs(d, exist_ok=True)
     init = os.path.join(d, ".spiceinit")
     if not os.path.exists(init):
-        shutil.copy(os.path.join(env("PDK_ROOT"), "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit"), init)
+        with open(os.path.join(env("PDK_ROOT"), "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")) as fh:
+            kit = fh.read()
+        with open(init, "w") as fh:
+            fh.write("set num_threads=1\n" + kit)
     return d
 
 
@@ -60,7 +81,7 @@ def deck_head(title, klu=False):
         f".include {env('SIGNOFF_HEADER')}",
         f".include {env('SIGNOFF_NETLIST')}",
         *levels,
-        ".options method=gear reltol=1e-4" + (" klu" if klu else ""),
+        f".options method={integ()[0]} reltol=1e-4" + (" klu" if klu else ""),
         "",
     ])
 
@@ -72,7 +93,8 @@ def run(name, text, timeout_s=7200):
     deck = os.path.join(d, name + ".sp")
     with open(deck, "w") as fh:
         fh.write(text.replace("$ROOT", ROOT))
-    envv = dict(os.environ, PDK=os.environ.get("PDK", "ihp-sg13g2"))
+    # the start-up file is the run folder's own (run_dir), whatever the caller's environment says
+    envv = dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=d)
     proc = subprocess.run(["ngspice", "-b", deck], cwd=d, env=envv, capture_output=True, text=True,
                           timeout=timeout_s)
     log = proc.stdout + proc.stderr
@@ -144,15 +166,79 @@ write {name}_state.raw
     return "\n".join(lines) + "\n"
 
 
-# ISETX points of the tuning table (uA), about log-spaced over the stated range (each point is an
-# operating point and two AC runs; eight keep the trim near a minute at tt)
-TABLE_UA = [1, 2, 3, 5, 10, 20, 50, 100]
+# ISETX (uA) that gives 0.5, 1 and 2 MHz at tt by the f0 formula (the first guesses of the search
+# below; other targets are interpolated between them in log-log) and the search's step factor
+GUESS_UA = {0.5e6: 2.9, 1.0e6: 10.5, 2.0e6: 42.0}
+STEP = 1.4
+MAX_EVALS = 8
+ISETX_RANGE_UA = (0.5, 150.0)
 
 
-def tuning_table():
-    """R' (ohm) and the node capacitance C_N (F) of one DCC-CFA at each ISETX of TABLE_UA.
+def guess_ua(f_target):
+    """First ISETX guess (uA) for f_target, log-log between the GUESS_UA points (held at the ends)."""
+    fs = sorted(GUESS_UA)
+    if f_target <= fs[0]:
+        return GUESS_UA[fs[0]] * (f_target / fs[0]) ** 1.5
+    if f_target >= fs[-1]:
+        return GUESS_UA[fs[-1]] * (f_target / fs[-1]) ** 1.5
+    for a, b in zip(fs, fs[1:]):
+        if a <= f_target <= b:
+            x = math.log(f_target / a) / math.log(b / a)
+            return math.exp(math.log(GUESS_UA[a]) + x * math.log(GUESS_UA[b] / GUESS_UA[a]))
+    raise SimError(f"no guess for {f_target} Hz")
+
+
+def _search_block(j, f_target):
+    """ngspice control lines: from the guess, step ISETX by STEP towards f_target until two
+    evaluations bracket it (at most MAX_EVALS). Each evaluation prints ua_J_N, rp_J_N, cn_J_N.
+    Comparisons are written lt, gt, le: in ngspice's control language < and > redirect."""
+    lo, hi = ISETX_RANGE_UA
+    out = ["setplot const", f"let ua = {guess_ua(f_target):.6g}", f"let ft = {f_target:.6g}",
+           "let dir = 0", "let fp = 0", "let done = 0"]
+    for n in range(MAX_EVALS):
+        out += [
+            "if done = 0",
+            "  let isv = ua * 1e-6",
+            "  alter ix dc = $&isv",
+            "  alter vy acmag = 1", "  alter vn acmag = 0",
+            "  ac lin 1 10k 10k",
+            "  let rpv = abs(real(1 / i(vx)))",
+            "  set rps = \"$&rpv\"",
+            "  alter vy acmag = 0", "  alter vn acmag = 1",
+            "  ac lin 1 1meg 1meg",
+            "  let cnv = imag(-i(vn)) / (2 * pi * 1e6)",
+            "  set cns = \"$&cnv\"",
+            "  setplot const",
+            f"  let rp_{j}_{n} = $rps",
+            f"  let cn_{j}_{n} = $cns",
+            f"  let ua_{j}_{n} = ua",
+            f"  print ua_{j}_{n} rp_{j}_{n} cn_{j}_{n}",
+            f"  let fv = 1 / (2 * pi * {K} * cn_{j}_{n} * rp_{j}_{n})",
+            "  if dir = 0",
+            "    let dir = (fv lt ft) * 2 - 1",
+            "  else",
+            "    if (fv - ft) * (fp - ft) le 0",
+            "      let done = 1",
+            "    end",
+            "  end",
+            "  let fp = fv",
+            f"  let ua = (dir gt 0) * ua * {STEP} + (dir lt 0) * ua / {STEP}",
+            f"  if (ua lt {lo}) | (ua gt {hi})",
+            "    let done = 2",
+            "  end",
+            "end",
+        ]
+    return out
+
+
+def tuning_table(targets):
+    """A table of only the points that the targets need: R' (ohm) and the node capacitance C_N (F)
+    of one DCC-CFA at ISETX values found by stepping from a guess until two points bracket each
+    target frequency by the f0 formula. Returns (isetx_ua, rp, cn), sorted by ISETX.
     R' = 1 / (AC current out of X per volt on Y); C_N = Im(Y)/w of node N (its eight cmim units,
     R3 divider, kick switch (off), wire load, and the cell's ZN, ZB and W pins), at 1 MHz."""
+    if not targets:
+        raise SimError("tuning_table needs at least one target frequency")
     body = """
 vsa VDDA 0 {supply}
 vsd VDDD 0 {supply_d}
@@ -198,31 +284,33 @@ cw nn 0 60f
     # a 1e12 ohm shunt from every node to ground (1 pA/V) and no plain Newton start: at ff_hot
     # the operating points from the nodesets otherwise failed ('Transient op failed') or took
     # minutes each through failed gmin stepping (design notes)
-    lines = [deck_head("trim: R' and node capacitance of one DCC-CFA against ISETX", klu=False), dc, sets,
-             ".options rshunt=1e12 noopiter"]
+    lines = [deck_head("trim: R' and node capacitance of one DCC-CFA, ISETX searched per target", klu=False),
+             dc, sets, ".options rshunt=1e12 noopiter"]
     ctl = [".control", "set num_threads=1", "op"]
-    for j, ua in enumerate(TABLE_UA):
-        ctl += [
-            f"alter ix dc = {ua}u",
-            "alter vy acmag = 1", "alter vn acmag = 0",
-            "ac lin 1 10k 10k",
-            f"let rp_{j} = real(1 / i(vx))",
-            f"print rp_{j}",
-            "alter vy acmag = 0", "alter vn acmag = 1",
-            "ac lin 1 1meg 1meg",
-            f"let cn_{j} = imag(-i(vn)) / (2 * pi * 1e6)",
-            f"print cn_{j}",
-        ]
+    for j, f in enumerate(targets):
+        ctl += _search_block(j, f)
     ctl += [".endc", ".end"]
     log = run("trim", "\n".join(lines + ctl))
-    names = [f"rp_{j}" for j in range(len(TABLE_UA))] + [f"cn_{j}" for j in range(len(TABLE_UA))]
-    v = values(log, names)
-    rp = [abs(v[f"rp_{j}"]) for j in range(len(TABLE_UA))]
-    cn = [v[f"cn_{j}"] for j in range(len(TABLE_UA))]
+    points = {}
+    for j, f in enumerate(targets):
+        ua = {int(n): float(x) for n, x in re.findall(rf"^\s*ua_{j}_(\d+)\s*=\s*([-+0-9.eE]+)", log, re.M)}
+        if len(ua) < 2:
+            raise SimError(f"the ISETX search for {f / 1e6:g} MHz printed {len(ua)} points, want 2 or more")
+        v = values(log, [f"{q}_{j}_{n}" for n in sorted(ua) for q in ("rp", "cn")])
+        last = [max(ua) - 1, max(ua)]
+        fl = [f0_of(v[f"rp_{j}_{n}"], v[f"cn_{j}_{n}"]) for n in last]
+        if (fl[0] - f) * (fl[1] - f) > 0:
+            raise SimError(f"no ISETX in {ISETX_RANGE_UA} uA brackets {f / 1e6:g} MHz: "
+                           f"{[round(x / 1e6, 4) for x in fl]} MHz at the last two points")
+        for n in ua:
+            points[round(ua[n], 9)] = (v[f"rp_{j}_{n}"], v[f"cn_{j}_{n}"])
+    table_ua = sorted(points)
+    rp = [points[u][0] for u in table_ua]
+    cn = [points[u][1] for u in table_ua]
     for j in range(1, len(rp)):
         if not rp[j] < rp[j - 1]:
-            raise SimError(f"R' does not fall with ISETX at {TABLE_UA[j]} uA: {rp}")
-    return rp, cn
+            raise SimError(f"R' does not fall with ISETX at {table_ua[j]} uA: {rp}")
+    return table_ua, rp, cn
 
 
 def f0_of(rp, cn):
@@ -230,15 +318,22 @@ def f0_of(rp, cn):
     return 1.0 / (2 * math.pi * K * cn * rp)
 
 
-def isetx_for(f_target, rp, cn):
-    """ISETX (A) for f_target from the table, interpolated in log ISETX against log f0."""
+def isetx_for(f_target, table):
+    """ISETX (A) for f_target from a table (isetx_ua, rp, cn), interpolated in log ISETX against
+    log f0 between the two points that bracket it."""
+    table_ua, rp, cn = table
+    if not len(table_ua) == len(rp) == len(cn) >= 2:
+        raise SimError("the table needs two or more points of equal length")
     f = [f0_of(r, c) for r, c in zip(rp, cn)]
+    if any(not b > a for a, b in zip(f, f[1:])):
+        raise SimError(f"the table's f0 does not rise with ISETX: {[round(x / 1e6, 4) for x in f]} MHz")
     if not f[0] <= f_target <= f[-1]:
         raise SimError(f"{f_target / 1e6:.3g} MHz lies outside the table's {f[0] / 1e6:.3g} to {f[-1] / 1e6:.3g} MHz")
     for j in range(1, len(f)):
         if f[j] >= f_target:
             a = (math.log(f_target) - math.log(f[j - 1])) / (math.log(f[j]) - math.log(f[j - 1]))
-            return 1e-6 * math.exp(math.log(TABLE_UA[j - 1]) + a * (math.log(TABLE_UA[j]) - math.log(TABLE_UA[j - 1])))
+            lo, hi = math.log(table_ua[j - 1]), math.log(table_ua[j])
+            return 1e-6 * math.exp(lo + a * (hi - lo))
     raise SimError("no table interval holds the target")
 
 
@@ -279,7 +374,7 @@ xb out_i out_q vcmo ready fault vdda jq_bench isetx={isetx} {params}
 .control
 set num_threads=1
 save {vecs}
-tran 10n {t_stop_us}u 0 5n uic
+tran 10n {t_stop_us}u 0 {integ()[1]} uic
 linearize {vecs}
 wrdata {name}.txt {vecs}
 .endc

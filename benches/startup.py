@@ -11,30 +11,46 @@ import jqsim
 F = 0.5e6
 T_EN = 2e-6
 T_STOP_US = 132.0
-clk = float(sys.argv[1]) if len(sys.argv) > 1 else 10.0
-tag = "" if clk == 10.0 else f"_{clk:g}"
 
-rp, cn = jqsim.tuning_table()
-isetx = jqsim.isetx_for(F, rp, cn)
-probes = {**jqsim.PROBES, "ready": "v(ready)", "fault": "v(fault)"}
-d = jqsim.oscillator(f"startup{tag}", T_STOP_US, isetx, probes=probes, params=f"fclk={clk}Meg t_en={T_EN}")
-t = d["time"]
-m = jqsim.measure
-worst = 0.0
-for out in ("out_i", "out_q"):
-    et, ea = m.envelope(t, d[out] - d["vcmo"])
-    final = float(ea[et >= t[-1] - 10e-6].mean())
-    worst = max(worst, m.settle_time(et, ea, final, band=0.10, t_start=T_EN))
-vddd = float(jqsim.env("SIGNOFF_VDDD"))
-high = d["ready"] > 0.5 * vddd
-if not high.any():
-    t_ready = float("inf")
-else:
+
+def t90(d, t_en):
+    """Enable to the last entry into +-10 % of the final amplitude, the later of the two outputs."""
+    m = jqsim.measure
+    t = d["time"]
+    worst = 0.0
+    for out in ("out_i", "out_q"):
+        et, ea = m.envelope(t, d[out] - d["vcmo"])
+        final = float(ea[et >= t[-1] - 10e-6].mean())
+        worst = max(worst, m.settle_time(et, ea, final, band=0.10, t_start=t_en))
+    return worst
+
+
+def ready_check(d, t_en, t_settled, vddd):
+    """(t_ready from EN or inf, ok): READY rises, stays high, not before both envelopes settled,
+    and FAULT is low at the end."""
+    high = d["ready"] > 0.5 * vddd
+    if not high.any():
+        return float("inf"), False
     first = int(high.argmax())
-    t_ready = float(t[first]) - T_EN
-ready_ok = bool(high.any()) and t_ready >= worst and bool(high[int(high.argmax()):].all()) and not (
-    d["fault"][-1] > 0.5 * vddd)
-jqsim.emit(f"t90{tag}_us", worst * 1e6)
-if high.any():
-    jqsim.emit(f"t_ready{tag}_us", t_ready * 1e6)
-jqsim.emit(f"ready{tag}_ok", 1.0 if ready_ok else 0.0)
+    t_ready = float(d["time"][first]) - t_en
+    ok = t_ready >= t_settled and bool(high[first:].all()) and not (d["fault"][-1] > 0.5 * vddd)
+    return t_ready, ok
+
+
+def main():
+    clk = float(sys.argv[1]) if len(sys.argv) > 1 else 10.0
+    tag = "" if clk == 10.0 else f"_{clk:g}"
+    table = jqsim.tuning_table([F])
+    isetx = jqsim.isetx_for(F, table)
+    probes = {**jqsim.PROBES, "ready": "v(ready)", "fault": "v(fault)"}
+    d = jqsim.oscillator(f"startup{tag}", T_STOP_US, isetx, probes=probes, params=f"fclk={clk}Meg t_en={T_EN}")
+    worst = t90(d, T_EN)
+    t_ready, ready_ok = ready_check(d, T_EN, worst, float(jqsim.env("SIGNOFF_VDDD")))
+    jqsim.emit(f"t90{tag}_us", worst * 1e6)
+    if t_ready != float("inf"):
+        jqsim.emit(f"t_ready{tag}_us", t_ready * 1e6)
+    jqsim.emit(f"ready{tag}_ok", 1.0 if ready_ok else 0.0)
+
+
+if __name__ == "__main__":
+    main()

@@ -10,28 +10,43 @@ import jqsim
 
 POINTS = ((0.5e6, "05", 130.0), (1.0e6, "1", 110.0), (2.0e6, "2", 100.0))
 
-rp, cn = jqsim.tuning_table()
-amps_i, amps_q, thds = [], [], []
-for f, tag, t_stop in POINTS:
-    isetx = jqsim.isetx_for(f, rp, cn)
-    d = jqsim.oscillator(f"sweep_{tag}", t_stop, isetx, probes={**jqsim.PROBES, **jqsim.SUPPLY, **jqsim.B_PROBES})
-    t = d["time"]
-    t0 = t[-1] - 20.0 / f
-    s = jqsim.measure.steady(t, d["out_i"], d["out_q"], d["vcmo"], t0, t[-1])
-    jqsim.emit("isetx_ua", isetx * 1e6)
-    jqsim.emit("f_mhz", s["f"] / 1e6)
-    jqsim.emit("amp_i_mv", s["amp_i"] * 1e3)
-    jqsim.emit("amp_q_mv", s["amp_q"] * 1e3)
-    jqsim.emit("amp_match_pct", s["match_pct"])
-    b, b_ok = jqsim.steady_b(d, t0)
-    jqsim.emit(f"b_{tag}", b)
-    jqsim.emit(f"b_{tag}_in_range", b_ok)
-    thd = max(s["thd_i_pct"], s["thd_q_pct"])
-    jqsim.emit(f"thd_{tag}_pct", thd)
-    amps_i.append(s["amp_i"])
-    amps_q.append(s["amp_q"])
-    thds.append(thd)
-    if tag == "2":
-        jqsim.emit("p_mw", 1e3 * jqsim.power_w(d, t0))
-jqsim.emit("amp_flat_pct", max(jqsim.measure.flatness_pct(amps_i), jqsim.measure.flatness_pct(amps_q)))
-jqsim.emit("thd_max_pct", max(thds))
+
+def across(amps_i, amps_q, thds):
+    """The figures across the points: the flatter output does not hide the other's spread, and
+    the worst THD of all points counts."""
+    flat = max(jqsim.measure.flatness_pct(amps_i), jqsim.measure.flatness_pct(amps_q))
+    return {"amp_flat_pct": flat, "thd_max_pct": max(thds)}
+
+
+def main():
+    table = jqsim.tuning_table([f for f, _, _ in POINTS])
+    amps_i, amps_q, thds = [], [], []
+    for f, tag, t_stop in POINTS:
+        isetx = jqsim.isetx_for(f, table)
+        d = jqsim.oscillator(f"sweep_{tag}", t_stop, isetx,
+                             probes={**jqsim.PROBES, **jqsim.SUPPLY, **jqsim.B_PROBES})
+        t = d["time"]
+        t0 = t[-1] - 20.0 / f
+        s = jqsim.measure.steady(t, d["out_i"], d["out_q"], d["vcmo"], t0, t[-1])
+        jqsim.emit("isetx_ua", isetx * 1e6)
+        jqsim.emit(f"f_target_{tag}_mhz", f / 1e6)
+        jqsim.emit("f_mhz", s["f"] / 1e6)
+        jqsim.emit("amp_i_mv", s["amp_i"] * 1e3)
+        jqsim.emit("amp_q_mv", s["amp_q"] * 1e3)
+        jqsim.emit("amp_match_pct", s["match_pct"])
+        b, b_ok = jqsim.steady_b(d, t0)
+        jqsim.emit(f"b_{tag}", b)
+        jqsim.emit(f"b_{tag}_in_range", b_ok)
+        thd = max(s["thd_i_pct"], s["thd_q_pct"])
+        jqsim.emit(f"thd_{tag}_pct", thd)
+        amps_i.append(s["amp_i"])
+        amps_q.append(s["amp_q"])
+        thds.append(thd)
+        if tag == "2":
+            jqsim.emit("p_mw", 1e3 * jqsim.power_w(d, t0))
+    for name, value in across(amps_i, amps_q, thds).items():
+        jqsim.emit(name, value)
+
+
+if __name__ == "__main__":
+    main()

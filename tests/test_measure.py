@@ -124,9 +124,9 @@ class Thd(unittest.TestCase):
 
 
 class Worst(unittest.TestCase):
-    def test_match_both_orders(self):
-        self.assertAlmostEqual(m.match_pct(0.40, 0.38), m.match_pct(0.38, 0.40))
+    def test_match_known(self):
         self.assertAlmostEqual(m.match_pct(0.40, 0.38), 100 * 0.02 / 0.39)
+        self.assertAlmostEqual(m.match_pct(0.40, 0.36), 100 * 0.04 / 0.38)
 
     def test_flatness_orders(self):
         a = m.flatness_pct([0.40, 0.44, 0.38])
@@ -256,10 +256,6 @@ class ReadWrdata(unittest.TestCase):
             m.emit("x", float("nan"))
 
 
-if __name__ == "__main__":
-    unittest.main()
-
-
 class Steady(unittest.TestCase):
     def test_known(self):
         f = 1.02e6
@@ -286,3 +282,7 @@ class Steady(unittest.TestCase):
         v = np.cos(2 * math.pi * 1e6 * t)
         with self.assertRaises(m.MeasureError):
             m.steady(t, v, v, np.zeros(t.size), 5e-6, 35e-6)
+
+
+if __name__ == "__main__":
+    unittest.main()

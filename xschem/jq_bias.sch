@@ -9,7 +9,7 @@ T {IBIAS flows into the cascode gate node; Rb drops IBIAS x Rb = 0.44 V to NG, t
 T {so the mirrors run at Vds = 0.44 V + Vgs(M) - Vgs(C) and an output holds down to 0.8 V (self-biased} -400 -145 0 0 0.2 0.2 {}
 T {wide-swing cascode, one branch, no loop). EN (X) on MSW opens the common source node of the seven} -400 -120 0 0 0.2 0.2 {}
 T {output mirrors: outputs sink leakage only; the input branch keeps IBIAS, so nothing has to start.} -400 -95 0 0 0.2 0.2 {}
-T {VDDA and ENB are not used inside (all-NMOS cell); they stay in the port list for the lead.} -400 -70 0 0 0.2 0.2 {}
+T {VDDA and ENB are not used inside (all-NMOS cell); they stay in the port list of the plan (architecture section 4), as in the other bias-fed cells.} -400 -70 0 0 0.2 0.2 {}
 C {iopin.sym} -600 0 0 0 {name=p0 lab=VDDA}
 C {iopin.sym} -600 40 0 0 {name=p1 lab=VSS}
 C {ipin.sym} -600 80 0 0 {name=p2 lab=IBIAS}

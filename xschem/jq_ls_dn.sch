@@ -7,7 +7,7 @@ E {}
 T {jq_ls_dn: X (VDDA logic) to 1.2 V logic, two sg13_hv inverters on VDDD} -400 -200 0 0 0.3 0.3 {}
 T {IN (0 / 2.4..3.3 V) drives the first inverter directly: its PMOS source is VDDD, so IN high} -400 -170 0 0 0.2 0.2 {}
 T {turns it off with Vgs = +1.2..2.1 V; no device sees more than IN = 3.3 V. Static current: leakage.} -400 -145 0 0 0.2 0.2 {}
-T {VDDA is not used inside; it stays in the port list for the lead.} -400 -120 0 0 0.2 0.2 {}
+T {VDDA is not used inside; it stays in the port list so that both level shifters have the same pins.} -400 -120 0 0 0.2 0.2 {}
 C {iopin.sym} -600 0 0 0 {name=p0 lab=VDDA}
 C {iopin.sym} -600 40 0 0 {name=p1 lab=VSS}
 C {iopin.sym} -600 80 0 0 {name=p2 lab=VDDD}

@@ -6,7 +6,7 @@ S {}
 E {}
 T {jq_vcm: VCM = r VDDA (r = 20/40 units), buffered twice (VCM, VCMO), and VKICK = VCM + 50 mV (follower)} -400 -200 0 0 0.3 0.3 {}
 T {Divider: 40 equal rppd units of 30 k from VDDA (PMOS switch, ENB) to VSS (NMOS switch, EN); VREF at unit} -400 -170 0 0 0.2 0.2 {}
-T {20 from the bottom (r = 0.500); taps T1..T39: the lead moves r by 0.025 a unit. 2.75 uA at 3.3 V (30 k: VREF settles in 1 us at EN).} -400 -145 0 0 0.2 0.2 {}
+T {20 from the bottom (r = 0.500); taps T1..T39: moving VREF one tap moves r by 0.025. 2.75 uA at 3.3 V (30 k: VREF settles in 1 us at EN).} -400 -145 0 0 0.2 0.2 {}
 T {Buffers: inverting inputs are the sense pins VCMS, VCMOS.} -400 -120 0 0 0.2 0.2 {}
 T {EN low: IB is zero (jq_bias off), the divider and both output stages are switched off; MDC1-4 hold the} -400 -95 0 0 0.2 0.2 {}
 T {floating string near 1-2 V. Buffer A (VCM): 14 uA tail, 10 uA class AB, Cc 1 pF into the NMOS cascode source} -400 -70 0 0 0.2 0.2 {}

@@ -1,0 +1,196 @@
+"""Tests of the worst-picks in the bench scripts (main, sweep, startup, psrr, jqsim.s
+isetx_for): records with known answers where the worse figure sits once in OUT_I and once in
+OUT_Q (both orders), and inputs that must fail. No simulator and no kit is needed."""
+
+import math
+import os
+import sys
+import unittest
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import jqsim  # noqa: E402
+import measure as m  # noqa: E402
+import main as main_bench  # noqa: E402
+import psrr  # noqa: E402
+import startup  # noqa: E402
+import sweep  # noqa: E402
+
+VCM = 1.65
+
+
+def record(t, amp_i, amp_q, f=1e6, phase_q_deg=-90.0, extra_i=None, extra_q=None):
+    """A quadrature record about VCM: amp_* are arrays (envelopes) or numbers."""
+    vi = VCM + amp_i * np.cos(2 * math.pi * f * t)
+    vq = VCM + amp_q * np.cos(2 * math.pi * f * t + math.radians(phase_q_deg))
+    if extra_i is not None:
+        vi = vi + extra_i
+    if extra_q is not None:
+        vq = vq + extra_q
+    return {"time": t, "out_i": vi, "out_q": vq, "vcmo": np.full(t.size, VCM)}
+
+
+class Main(unittest.TestCase):
+    t = np.arange(0, 100e-6, 5e-9)
+
+    def judge(self, amp_i, amp_q, ready=1.2, fault=0.0, **kw):
+        d = record(self.t, amp_i, amp_q, **kw)
+        d["ready"] = np.full(self.t.size, ready)
+        d["fault"] = np.full(self.t.size, fault)
+        return main_bench.judge(d, 1.2)
+
+    def test_steady_ok(self):
+        r = self.judge(0.40, 0.41)
+        self.assertEqual(r["osc_ok"], 1.0)
+        self.assertAlmostEqual(r["amp_match_pct"], 100 * 0.01 / 0.405, places=2)
+
+    def test_drift_in_either_output(self):
+        # one output drifts 4 % over the window, the other is steady: both orders fail osc_ok
+        drift = 0.40 * (1 + 0.04 * np.clip((self.t - 80e-6) / 20e-6, 0, 1))
+        for amp_i, amp_q in ((drift, 0.40), (0.40, drift)):
+            r = self.judge(amp_i, amp_q)
+            self.assertGreater(r["env_drift_pct"], 1.5)
+            self.assertEqual(r["osc_ok"], 0.0)
+
+    def test_thd_of_the_worse_output(self):
+        h3 = 0.012 * np.cos(2 * math.pi * 3e6 * self.t)
+        a = self.judge(0.40, 0.40, extra_i=h3)
+        b = self.judge(0.40, 0.40, extra_q=h3)
+        self.assertAlmostEqual(a["thd_pct"], 3.0, delta=0.05)
+        self.assertAlmostEqual(b["thd_pct"], 3.0, delta=0.05)
+
+    def test_ready_low_or_fault_fails(self):
+        self.assertEqual(self.judge(0.40, 0.40, ready=0.0)["osc_ok"], 0.0)
+        self.assertEqual(self.judge(0.40, 0.40, fault=1.2)["osc_ok"], 0.0)
+
+    def test_amplitude_out_of_band_in_either_output(self):
+        self.assertEqual(self.judge(0.47, 0.45)["osc_ok"], 0.0)
+        self.assertEqual(self.judge(0.45, 0.47)["osc_ok"], 0.0)
+
+
+class Sweep(unittest.TestCase):
+    def test_flatness_of_the_worse_output(self):
+        steady = [0.40, 0.40, 0.40]
+        spread = [0.38, 0.40, 0.42]
+        a = sweep.across(spread, steady, [0.5, 0.6, 0.7])
+        b = sweep.across(steady, spread, [0.5, 0.6, 0.7])
+        self.assertAlmostEqual(a["amp_flat_pct"], 10.0, places=6)
+        self.assertAlmostEqual(b["amp_flat_pct"], 10.0, places=6)
+
+    def test_worst_thd_anywhere(self):
+        self.assertEqual(sweep.across([0.4, 0.4], [0.4, 0.4], [2.5, 0.8])["thd_max_pct"], 2.5)
+        self.assertEqual(sweep.across([0.4, 0.4], [0.4, 0.4], [0.8, 2.5])["thd_max_pct"], 2.5)
+
+    def test_one_point_fails(self):
+        with self.assertRaises(m.MeasureError):
+            sweep.across([0.4], [0.4], [1.0])
+
+
+class Startup(unittest.TestCase):
+    f = 0.5e6
+    t = np.arange(0, 132e-6, 10e-9)
+
+    def grown(self, t_on):
+        """Envelope from 50 mV growing with a 3 us e-fold from t_on, held at 400 mV."""
+        return np.where(self.t < t_on, 0.05, np.minimum(0.40, 0.05 * np.exp((self.t - t_on) / 3e-6)))
+
+    def test_later_output_counts(self):
+        early, late = self.grown(10e-6), self.grown(30e-6)
+        a = startup.t90(record(self.t, early, late, f=self.f), 2e-6)
+        b = startup.t90(record(self.t, late, early, f=self.f), 2e-6)
+        # 50 -> 360 mV at a 3 us e-fold takes 3 ln(7.2) = 5.9 us; the later output starts at 30 us
+        for v in (a, b):
+            self.assertAlmostEqual(v, 30e-6 + 5.9e-6 - 2e-6, delta=2.5e-6)
+
+    def test_unsettled_fails(self):
+        with self.assertRaises(m.MeasureError):
+            startup.t90(record(self.t, self.grown(128e-6), self.grown(10e-6), f=self.f), 2e-6)
+
+    def test_ready_before_settled_fails(self):
+        d = record(self.t, 0.4, 0.4, f=self.f)
+        d["fault"] = np.zeros(self.t.size)
+        d["ready"] = np.where(self.t > 20e-6, 1.2, 0.0)
+        t_ready, ok = startup.ready_check(d, 2e-6, 40e-6, 1.2)
+        self.assertAlmostEqual(t_ready, 18e-6, delta=0.05e-6)
+        self.assertFalse(ok)
+        t_ready, ok = startup.ready_check(d, 2e-6, 10e-6, 1.2)
+        self.assertTrue(ok)
+
+    def test_ready_never_or_fault(self):
+        d = record(self.t, 0.4, 0.4, f=self.f)
+        d["ready"] = np.zeros(self.t.size)
+        d["fault"] = np.zeros(self.t.size)
+        self.assertEqual(startup.ready_check(d, 2e-6, 10e-6, 1.2), (float("inf"), False))
+        d["ready"] = np.where(self.t > 20e-6, 1.2, 0.0)
+        d["fault"] = np.full(self.t.size, 1.2)
+        self.assertFalse(startup.ready_check(d, 2e-6, 10e-6, 1.2)[1])
+
+
+class Psrr(unittest.TestCase):
+    t = np.arange(0, 200e-6, 10e-9)
+
+    def am(self, m_i, m_q):
+        mod = lambda k: 1 + k * np.sin(2 * math.pi * 100e3 * self.t)
+        return record(self.t, 0.4 * mod(m_i), 0.4 * mod(m_q))
+
+    def test_worse_output_counts(self):
+        # AM index 0.02 gives two sidebands of 0.01: -40 dBc
+        for d in (self.am(0.02, 0.002), self.am(0.002, 0.02)):
+            f0, worst = psrr.worst_sideband(d, 0.0)
+            self.assertAlmostEqual(f0 / 1e6, 1.0, places=3)
+            self.assertAlmostEqual(worst, -40.0, delta=0.3)
+
+
+class IsetxFor(unittest.TestCase):
+    # a table where f0 = 1 MHz x (ISETX / 10 uA)^0.7 exactly: R' from f0 with C_N = 5.4 pF
+    cn = 5.4e-12
+    ua = [1.0, 2.0, 3.0, 5.0, 10.0, 20.0, 50.0, 100.0]
+
+    def table(self):
+        f = [1e6 * (u / 10) ** 0.7 for u in self.ua]
+        rp = [1 / (2 * math.pi * jqsim.K * self.cn * fi) for fi in f]
+        return list(self.ua), rp, [self.cn] * len(rp)
+
+    def test_known(self):
+        table = self.table()
+        for target, want_ua in ((1e6, 10.0), (0.5e6, 10 * 0.5 ** (1 / 0.7)), (2e6, 10 * 2 ** (1 / 0.7))):
+            self.assertAlmostEqual(jqsim.isetx_for(target, table) * 1e6 / want_ua, 1.0, places=6)
+
+    def test_two_points_either_side(self):
+        # the search's table holds two points that bracket the target, below or above the guess
+        ua, rp, cn = self.table()
+        for pair in ((3, 4), (4, 5)):
+            sub = [ua[i] for i in pair], [rp[i] for i in pair], [cn[i] for i in pair]
+            target = jqsim.f0_of(rp[pair[0]], cn[0]) * 1.1
+            got = jqsim.isetx_for(target, sub) * 1e6
+            self.assertAlmostEqual(got / (ua[pair[0]] * 1.1 ** (1 / 0.7)), 1.0, places=6)
+
+    def test_outside_fails_at_both_ends(self):
+        table = self.table()
+        f_lo = jqsim.f0_of(table[1][0], self.cn)
+        f_hi = jqsim.f0_of(table[1][-1], self.cn)
+        for target in (0.9 * f_lo, 1.1 * f_hi):
+            with self.assertRaises(jqsim.SimError):
+                jqsim.isetx_for(target, table)
+
+    def test_nonmonotonic_table_fails(self):
+        ua, rp, cn = self.table()
+        rp[3], rp[4] = rp[4], rp[3]
+        with self.assertRaises(jqsim.SimError):
+            jqsim.isetx_for(1e6, (ua, rp, cn))
+
+    def test_short_or_ragged_table_fails(self):
+        ua, rp, cn = self.table()
+        with self.assertRaises(jqsim.SimError):
+            jqsim.isetx_for(1e6, (ua[:1], rp[:1], cn[:1]))
+        with self.assertRaises(jqsim.SimError):
+            jqsim.isetx_for(1e6, (ua, rp[:-1], cn))
+
+    def test_guess(self):
+        self.assertAlmostEqual(jqsim.guess_ua(1e6), jqsim.GUESS_UA[1e6])
+        self.assertTrue(jqsim.GUESS_UA[0.5e6] < jqsim.guess_ua(0.7e6) < jqsim.GUESS_UA[1e6])
+        self.assertTrue(jqsim.guess_ua(2.5e6) > jqsim.GUESS_UA[2e6])
+
+if __name__ == "__main__":
+    unittest.main()

@@ -4,7 +4,8 @@ Juniper-quad is transistor-level analog IP on IHP SG13G2: an electronically tune
 source, 0.5 to 2 MHz at 400 mV peak, that excites and demodulates a sensor chip's impedance front
 end. Two double current controlled CFAs (DCC-CFA) form a lossless-integrator loop; an amplitude
 loop (full-wave MOS peak detector, folded-cascode OTA) steers their current gain B. Supply 3.0 to
-3.6 V, -20 to 85 C, sg13_hv MOS only, the kit's rppd resistors and cmim capacitors.
+3.6 V, -20 to 85 C, sg13_hv MOS only, the kit's rppd and rhigh resistors (rhigh in jq_pkdet and
+jq_agc_ota) and cmim capacitors.
 
 ## Block diagram
 
