@@ -6,6 +6,8 @@
 #   make signoff    signoff run on every configuration in signoff/
 #   make integ-check  the whole-circuit benches' integration against a finer reference (not in CI;
 #                   writes doc/integration.rst)
+#   make psrr-split the supply tone's AM and FM split by block (a diagnostic, not in CI)
+#   make crossings  each block bench at the crossings of the ranges (not in CI; doc/crossings.rst)
 
 SHELL  := /bin/bash
 # a recipe that fails leaves no target behind (a half-written netlist never counts as built)
@@ -18,7 +20,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1
 CORNER ?= tt
 BENCH  ?= main
 
-.PHONY: all main netlist rtl sim signoff test clean integ-check
+.PHONY: all main netlist rtl sim signoff test clean integ-check psrr-split crossings
 all: main
 
 netlist: $(NETS)
@@ -51,6 +53,12 @@ signoff: netlist rtl
 
 integ-check: netlist rtl
 	python3 benches/integ_check.py $(BENCHES)
+
+psrr-split: netlist rtl
+	signoff sim benches/diag.toml psrr_split --corner $(CORNER)
+
+crossings: netlist rtl
+	python3 benches/crossings.py $(BENCHES)
 
 # the tests need no kit and no simulator: measurement code, bench scripts' worst-picks, the logic
 test: build/rtl/jq_ctrl_seq_tb

@@ -24,6 +24,8 @@ def main():
         d = jqsim.oscillator(f"agc_{f / 1e6:g}", t_stop, isetx, params=f"daref=0.04 t_aref={t_step}")
         jqsim.emit("overshoot_pct", worst_overshoot(d, t_step))
 
+    jqsim.emit_cpu()
+
 
 if __name__ == "__main__":
     main()

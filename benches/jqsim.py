@@ -64,24 +64,30 @@ def run_dir():
     return d
 
 
-def deck_head(title, klu=False):
+def deck_head(title, klu=False, core=None, method="gear"):
     """Title, the sign-off's header (models, corner, seed, parameters) and the cells' netlists,
     then the project's levels above the leaves. KLU is about 13 % faster in the whole circuit's
     transients but reported a singular matrix at a resistor's inner node (then 'timestep too
     small') at the bias start with ISETX = 100 uA and at hard clipping (design notes), and cannot
-    take a .nodeset on a node it has no matrix element for: the default solver unless asked."""
+    take a .nodeset on a node it has no matrix element for: the default solver unless asked.
+    method: gear for decks that solve operating points (their fallback, the transient operating
+    point, failed at ff_hot with trap: design notes); the oscillator runs pass integ()'s."""
     # the project's levels are copied in, not .included, so that run() puts the project's root
     # in place of $ROOT in them too (jq_top's d_cosim names the logic's build by it)
+    # core: a text to use in place of spice/jq_core.spice (a diagnostic deck's edited copy)
     levels = []
     for rel in ("spice/jq_core.spice", "spice/jq_top.spice", "benches/jq_bench.spice"):
         with open(os.path.join(ROOT, rel)) as fh:
-            levels.append(f"* --- {rel}\n" + fh.read())
+            text = fh.read()
+        if core is not None and rel == "spice/jq_core.spice":
+            text = core
+        levels.append(f"* --- {rel}\n" + text)
     return "\n".join([
         f"* {title}",
         f".include {env('SIGNOFF_HEADER')}",
         f".include {env('SIGNOFF_NETLIST')}",
         *levels,
-        f".options method={integ()[0]} reltol=1e-4" + (" klu" if klu else ""),
+        f".options method={method} reltol=1e-4" + (" klu" if klu else ""),
         "",
     ])
 
@@ -363,12 +369,13 @@ def steady_b(d, t0):
     return b, 1.0 if B_RANGE[0] <= b <= B_RANGE[1] else 0.0
 
 
-def oscillator(name, t_stop_us, isetx, probes=PROBES, params="", extra=""):
+def oscillator(name, t_stop_us, isetx, probes=PROBES, params="", extra="", core=None):
     """One whole-circuit run from power-up (jq_bench around jq_top: rails ramp over 1 us, EN at
     2 us unless params say otherwise) with ISETX = isetx; returns the probes' waveforms on a
-    10 ns grid as a dict (measure.read_wrdata)."""
+    10 ns grid as a dict (measure.read_wrdata). core: see deck_head."""
     vecs = " ".join(probes.values())
-    text = deck_head(f"{name}: whole circuit from EN, ISETX = {isetx * 1e6:.4g} uA") + f"""
+    text = deck_head(f"{name}: whole circuit from EN, ISETX = {isetx * 1e6:.4g} uA", core=core,
+                     method=integ()[0]) + f"""
 xb out_i out_q vcmo ready fault vdda jq_bench isetx={isetx} {params}
 {extra}
 .control
@@ -398,3 +405,10 @@ def power_w(d, t0):
 
 def emit(name, value):
     measure.emit(name, value)
+
+
+def emit_cpu():
+    """Print the CPU seconds (user + sys) of this bench's ngspice runs so far, as cpu_s: the
+    per-bench split of CI's CPU time (design review FC-6)."""
+    t = os.times()
+    emit("cpu_s", t.children_user + t.children_system)

@@ -49,6 +49,8 @@ def main():
     for name, value in judge(d, float(jqsim.env("SIGNOFF_VDDD"))).items():
         jqsim.emit(name, value)
 
+    jqsim.emit_cpu()
+
 
 if __name__ == "__main__":
     main()

@@ -179,6 +179,37 @@ def spectrum_peak(t, v, f, span, per_second=None):
     return float(np.max(spec[band]))
 
 
+def phasor(t, v, f, fs=None):
+    """Complex amplitude (peak volts) of v at f, by a Blackman-Harris windowed single-frequency
+    transform of a uniform resampling; its phase is that of cos(2 pi f t + phase) at t = 0."""
+    t, v = _check(t, v)
+    dur = t[-1] - t[0]
+    if not f > 0 or dur * f < 4:
+        raise MeasureError(f"record of {dur:.3g} s too short for {f:.4g} Hz")
+    fs = fs or 20.0 * f
+    n = int(dur * fs)
+    tu = t[0] + np.arange(n) / fs
+    vu = np.interp(tu, t, v)
+    k = np.arange(n)
+    w = (0.35875 - 0.48829 * np.cos(2 * np.pi * k / (n - 1)) + 0.14128 * np.cos(4 * np.pi * k / (n - 1))
+         - 0.01168 * np.cos(6 * np.pi * k / (n - 1)))
+    return complex(2 * np.sum(w * (vu - vu.mean()) * np.exp(-2j * np.pi * f * tu)) / np.sum(w))
+
+
+def am_pm(t, v, f0, fm):
+    """AM and PM of a carrier at f0 by a tone at fm, as complex indices (M, P) with v = A (1 + m
+    cos(2 pi fm t + a)) cos(2 pi f0 t + b sin(2 pi fm t + c)): M = m e^(j a), P = b e^(j c), read
+    from the two sidebands relative to the carrier: M = u + conj(l), P = u - conj(l). Shares from
+    separate causes add as complex numbers. The FM deviation is |P| fm."""
+    fs = 20.0 * (f0 + fm)
+    c = phasor(t, v, f0, fs)
+    if abs(c) == 0:
+        raise MeasureError("no carrier")
+    u = phasor(t, v, f0 + fm, fs) / c
+    lo = phasor(t, v, f0 - fm, fs) / c
+    return u + lo.conjugate(), u - lo.conjugate()
+
+
 def sideband_dbc(t, v, f0, fm):
     """Worse sideband at f0 +- fm, in dB against the carrier at f0 (both windowed peaks)."""
     if not (fm > 0 and f0 > 2 * fm):

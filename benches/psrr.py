@@ -30,6 +30,8 @@ def main():
     jqsim.emit("f_mhz", f0 / 1e6)
     jqsim.emit("sideband_dbc", worst)
 
+    jqsim.emit_cpu()
+
 
 if __name__ == "__main__":
     main()

@@ -25,6 +25,8 @@ def main():
     jqsim.emit("b", b)
     jqsim.emit("b_in_range", b_ok)
 
+    jqsim.emit_cpu()
+
 
 if __name__ == "__main__":
     main()

@@ -51,6 +51,8 @@ def main():
         jqsim.emit(f"t_ready{tag}_us", t_ready * 1e6)
     jqsim.emit(f"ready{tag}_ok", 1.0 if ready_ok else 0.0)
 
+    jqsim.emit_cpu()
+
 
 if __name__ == "__main__":
     main()

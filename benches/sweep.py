@@ -47,6 +47,8 @@ def main():
     for name, value in across(amps_i, amps_q, thds).items():
         jqsim.emit(name, value)
 
+    jqsim.emit_cpu()
+
 
 if __name__ == "__main__":
     main()

@@ -16,3 +16,4 @@ for name, isetx, t_stop_us in (("f_lo_mhz", 1e-6, 100.0), ("f_hi_mhz", 100e-6, 4
     s = jqsim.measure.steady(t, d["out_i"], d["out_q"], d["vcmo"], t[-1] - WINDOW_US * 1e-6, t[-1])
     jqsim.emit(name, s["f"] / 1e6)
     jqsim.emit(name.replace("f_", "amp_").replace("_mhz", "_mv"), 1e3 * min(s["amp_i"], s["amp_q"]))
+jqsim.emit_cpu()

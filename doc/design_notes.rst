@@ -160,3 +160,31 @@ Whole circuit
   buffer cell, the register's output resistance, which the ideal bridge source lacked; the
   three failing runs then passed the bias start (scratch runs to 3 us). In the next sign-off
   run one other mismatch sample (tt sample 3 of quad2m) still stopped there: open (pending).
+
+Cost of the runs (design review FC-6, RA-3)
+-------------------------------------------
+- *The command benches' ngspice ran on two threads.* ngspice reads ``num_threads`` only from
+  its start-up file, before the circuit: the ``set num_threads=1`` in each deck's .control came
+  too late, and the kit's start-up file that jqsim copied into the run folder sets nothing, so
+  the PSP models ran on two threads (scratch run of the whole circuit, 3 us at tt: 24.0 s of CPU
+  in 13.0 s against 17.3 s of CPU in 17.5 s on one thread; 1.85 times the CPU for 1.35 times the
+  speed). The sign-off's own deck runs (main before) were on one thread: its start-up file sets
+  it. Fix: jqsim writes the run folder's start-up file itself, ``set num_threads=1`` first, and
+  points ngspice at it.
+- *The tuning table cost a minute at tt and about four at ff_hot in every bench run* (eight
+  ISETX points, each two AC runs whose operating points start with gmin stepping, noopiter).
+  Fix: the table holds only the points a bench needs: from a first guess ISETX steps by 1.4
+  towards each target until two points bracket it (two or three points a target): 76 s for
+  the three targets of sweep at tt against 106 s for the eight points (scratch runs).
+- *A comparison of trap and gear read a dead circuit.* A scratch copy of main's deck run outside
+  the sign-off's folder lost the logic (its d_cosim path is a link in that folder), so the
+  outputs never oscillated; its CPU figures were discarded. Integration settings are checked
+  through the benches themselves (make integ-check, doc/integration.rst).
+- *No comparison operators in ngspice's let.* ``let dir = (fv < ft)`` wrote a file named
+  ``0)``: in the control language < and > redirect. Fix: lt, gt, le.
+- *The tuning table's operating point failed at ff_hot with the trapezoidal rule* (psrr at
+  ff_hot: gmin and source stepping failed, then 'Transient op failed, timestep too small'). Its
+  last fallback, the transient operating point, integrates with the deck's method; the same
+  deck with gear finished it (scratch runs of the table's first operating point at ff_hot, with
+  either R1 and either start-up file: only the method mattered). Fix: decks that solve operating
+  points keep gear; only the whole-circuit transients run trap.

@@ -5,6 +5,7 @@ OUT_Q (both orders), and inputs that must fail. No simulator and no kit is neede
 import math
 import os
 import sys
+import tempfile
 import unittest
 
 import numpy as np
@@ -15,6 +16,7 @@ import measure as m  # noqa: E402
 import main as main_bench  # noqa: E402
 import psrr  # noqa: E402
 import startup  # noqa: E402
+import stress  # noqa: E402
 import sweep  # noqa: E402
 
 VCM = 1.65
@@ -191,6 +193,70 @@ class IsetxFor(unittest.TestCase):
         self.assertAlmostEqual(jqsim.guess_ua(1e6), jqsim.GUESS_UA[1e6])
         self.assertTrue(jqsim.GUESS_UA[0.5e6] < jqsim.guess_ua(0.7e6) < jqsim.GUESS_UA[1e6])
         self.assertTrue(jqsim.guess_ua(2.5e6) > jqsim.GUESS_UA[2e6])
+
+class Stress(unittest.TestCase):
+    LISTING = "\n".join(
+        [f"   {100 + i} : n.xb.xtop.xcore.xa.xm{i}.nsg13_hv_nmos d{i} g{i} 0 0 xb.m:sg13g2_hv_nmos_psp w=1e-06"
+         for i in range(60)]
+        + ["   999 : .model xb.m:sg13g2_hv_nmos_psp psp103va type=+1",
+           "   1000 : n.xb.xtop.xp.nsg13_hv_pmos dp gp sp bp xb.p:sg13g2_hv_pmos_psp w=1e-06"])
+
+    def test_devices(self):
+        devs = stress.devices(self.LISTING)
+        self.assertEqual(len(devs), 61)
+        self.assertEqual(devs["xb.xtop.xcore.xa.xm7"], ("d7", "g7", "0", "0"))
+        self.assertEqual(devs["xb.xtop.xp"], ("dp", "gp", "sp", "bp"))
+
+    def test_too_few_devices_fails(self):
+        with self.assertRaises(jqsim.SimError):
+            stress.devices("\n".join(self.LISTING.splitlines()[:10]))
+
+    def test_largest_in_either_device(self):
+        # device A has the larger Vds, device B the larger Vgs; then the roles swap
+        names = ["time", "da", "ga", "db", "gb"]
+        t = np.linspace(0, 1e-6, 11)
+        devs = {"a": ("da", "ga", "0", "0"), "b": ("db", "gb", "0", "0")}
+        for (da, ga, db, gb), want in (((3.5, 1.0, 2.0, 3.4), ("a", "b")), ((2.0, 3.4, 3.5, 1.0), ("b", "a"))):
+            data = np.column_stack([t, np.full(11, da), np.full(11, ga), np.full(11, db), np.full(11, gb)])
+            data[5, 1] = -da  # a negative excursion counts by its magnitude
+            best = stress.largest(devs, names, data)
+            self.assertEqual(best["ds"][:2], (3.5, want[0]))
+            self.assertEqual(best["gs"][:2], (3.4, want[1]))
+        # the time of the largest excursion: device a's negative drain at 0.5 us in the last case
+        data = np.column_stack([t, np.full(11, 1.0), np.zeros(11), np.zeros(11), np.zeros(11)])
+        data[5, 1] = -3.6
+        self.assertAlmostEqual(stress.largest(devs, names, data)["ds"][2], 0.5e-6)
+
+    def test_missing_node_fails(self):
+        data = np.zeros((4, 2))
+        with self.assertRaises(jqsim.SimError):
+            stress.largest({"a": ("d", "g", "0", "0")}, ["time", "d"], data)
+
+    def write_raw(self, names, data, npoints=None, binary=True):
+        head = ["Title: t", "Plotname: Transient Analysis", "Flags: real",
+                f"No. Variables: {len(names)}", f"No. Points: {npoints or data.shape[0]}", "Variables:"]
+        head += [f"\t{i}\t{n}\t{'time' if i == 0 else 'voltage'}" for i, n in enumerate(names)]
+        fd, path = tempfile.mkstemp(suffix=".raw")
+        with os.fdopen(fd, "wb") as fh:
+            fh.write(("\n".join(head) + "\n").encode())
+            if binary:
+                fh.write(b"Binary:\n" + data.astype("<f8").tobytes())
+        self.addCleanup(os.remove, path)
+        return path
+
+    def test_read_raw(self):
+        data = np.arange(12, dtype=float).reshape(4, 3)
+        names, got = stress.read_raw(self.write_raw(["time", "V(A)", "b"], data))
+        self.assertEqual(names, ["time", "v(a)", "b"])
+        np.testing.assert_array_equal(got, data)
+
+    def test_read_raw_short_or_garbled_fails(self):
+        data = np.zeros((4, 3))
+        with self.assertRaises(jqsim.SimError):
+            stress.read_raw(self.write_raw(["time", "a", "b"], data, npoints=9))
+        with self.assertRaises(jqsim.SimError):
+            stress.read_raw(self.write_raw(["time", "a", "b"], data, binary=False))
+
 
 if __name__ == "__main__":
     unittest.main()

@@ -284,5 +284,41 @@ class Steady(unittest.TestCase):
             m.steady(t, v, v, np.zeros(t.size), 5e-6, 35e-6)
 
 
+class AmPm(unittest.TestCase):
+    f0, fm = 1.003e6, 100e3
+    t = np.arange(0, 200e-6, 1 / 40e6)
+
+    def record(self, m_am, a, b_pm, c):
+        ph = 2 * math.pi * self.fm * self.t
+        return 0.4 * (1 + m_am * np.cos(ph + a)) * np.cos(2 * math.pi * self.f0 * self.t + 0.3
+                                                          + b_pm * np.sin(ph + c))
+
+    def test_am_only(self):
+        M, P = m.am_pm(self.t, self.record(0.02, 0.7, 0.0, 0.0), self.f0, self.fm)
+        self.assertAlmostEqual(abs(M), 0.02, delta=2e-4)
+        self.assertAlmostEqual(np.angle(M), 0.7, delta=0.02)
+        self.assertLess(abs(P), 2e-4)
+
+    def test_pm_only(self):
+        M, P = m.am_pm(self.t, self.record(0.0, 0.0, 0.01, -1.1), self.f0, self.fm)
+        self.assertAlmostEqual(abs(P), 0.01, delta=2e-4)
+        self.assertAlmostEqual(np.angle(P), -1.1, delta=0.03)
+        self.assertLess(abs(M), 2e-4)
+
+    def test_both_and_sidebands(self):
+        M, P = m.am_pm(self.t, self.record(0.02, 0.2, 0.01, 2.0), self.f0, self.fm)
+        self.assertAlmostEqual(abs(M), 0.02, delta=3e-4)
+        self.assertAlmostEqual(abs(P), 0.01, delta=3e-4)
+        # the worse sideband is |M + P| / 2 or |M - P*| / 2 of the carrier
+        v = self.record(0.02, 0.2, 0.01, 2.0)
+        worst = 20 * math.log10(max(abs(M + P), abs(M.conjugate() - P.conjugate())) / 2)
+        self.assertAlmostEqual(m.sideband_dbc(self.t, v, self.f0, self.fm), worst, delta=0.3)
+
+    def test_short_fails(self):
+        t = np.arange(0, 3e-6, 1e-8)
+        with self.assertRaises(m.MeasureError):
+            m.am_pm(t, np.cos(2 * math.pi * 1e6 * t), 1e6, 100e3)
+
+
 if __name__ == "__main__":
     unittest.main()
