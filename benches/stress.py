@@ -85,6 +85,7 @@ def main():
     jqsim.run("stress_listing", head + inst + """.control
 set num_threads=1
 listing expand > stress_listing.txt
+quit 0
 .endc
 .end
 """)

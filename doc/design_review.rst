@@ -5,7 +5,9 @@ The project's table of review findings: one row for each finding of the plan's r
 (*Juniper-quad: design review of the plan*, DR-1 to DR-10), of the second review of the plan
 (cases 1 to 3, R2-1 to R2-3), and of the reviews of the project's changes to the plan
 (*Changes to the plan of record*: rows C-n for sections A to D, R3-n for section F, R4-n for
-section G). Each row gives the failing case, its severity, the
+section G), and of the review of the first whole circuit and of its amendments (*Juniper-quad:
+design review of the plan*, sections "Review of the first whole circuit", FC-1 to FC-10, and
+"Review of the amendments", RA-1 to RA-5). Each row gives the failing case, its severity, the
 fix or the reason for none, the test or run that covers it, and whether that run exists yet.
 "Exists" means the bench is in the sign-off configuration and runs in CI; what it measured is
 in the README's table of results with the run that made it.
@@ -210,4 +212,120 @@ in the README's table of results with the run that made it.
      - G states the brackets.
      - (text)
      - yes
-
+   * - FC-1
+     - The core expands at 0.5 MHz: the holding I_SETB falls 2.5 to 3.3 uA/V with amplitude, an
+       unstable envelope pole of +3.4 to +4.9e5 /s, about the loop's proportional gain: the loop
+       rings (150 to 870 mV).
+     - blocks startup_0p5mhz, agc_stable, thd_0p5mhz, amp_flat
+     - Open in this issue: the plant bench (fixed I_SETB, envelope pole per frequency) and the
+       expansion's removal at its source (doc/amplitude_loop.rst; design notes).
+     - plant (project row plant_pole_0p5mhz); startup, agc, sweep
+     - see signoff/pending
+   * - FC-2
+     - The detector's VPK saturates near 0.57 V, so a 0.85 to 1.07 V overshoot reads as 0.54 V.
+     - blocks startup, agc (large-signal recovery)
+     - jq_pkdet redrawn for a range to 1.0 V peak (design notes, jq_pkdet).
+     - pkdet (rows pkdet_range, pkdet_ratio_1v0_*)
+     - see signoff/pending
+   * - FC-3
+     - The start overshoots to 0.97 to 1.07 V and clips before AGC_RUN takes over.
+     - blocks startup, main_every_corner
+     - Open: follows FC-1 and FC-2 (preset against the measured holding current, the loop).
+     - startup at 0.5, 1, 2 MHz printing the peak envelope after the start (not built yet)
+     - no (listed)
+   * - FC-4
+     - A closed-loop pole near 9 kHz beside the 8 kHz zero: a slow tail; agc steps from an
+       unsettled base.
+     - risks main_every_corner; inflates every run (CI time)
+     - Open: the loop designed against the measured plant (FC-1); agc to print the base's drift.
+     - main, agc, startup
+     - no (listed)
+   * - FC-5
+     - The supply tone enters as AM (3.7 %) and FM (2.8 kHz), each above -40 dBc alone.
+     - blocks supply_sideband at every corner
+     - The split by block in magnitude and phase (psrr_split, a diagnostic: make psrr-split;
+       doc/supply_split.rst); the fix where it enters follows, with an architecture review if it
+       changes the plan.
+     - psrr; psrr_split (diagnostic)
+     - psrr: yes; split: run at tt
+   * - FC-6
+     - 23,867 time points at the 5 ns gear limit; the tuning table in every run; CI 532 CPU
+       minutes.
+     - blocks landing once the extracted core, model and flow are added
+     - Trap with a 10 ns step (gear 2.5 ns as the reference, make integ-check); one thread per
+       ngspice run (the command benches had two); the tuning table holds only the points a bench
+       needs; .ci/run prints its wall and CPU time and each command bench its cpu_s. Shorter runs
+       wait for the settled loop (FC-4).
+     - CI's printed times
+     - yes
+   * - FC-7
+     - VCMO swings 0.3 to 2.4 V and OUT_I - VCMO +1.9/-1.1 V about 0.5 us after EN.
+     - risks device voltages and convergence
+     - Measured first: the stress bench reports every device's largest terminal voltages over the
+       power-up and start (3.40 V Vgd at tt, at the bias start, 2.4 to 2.6 us); the ordering fix
+       is open.
+     - stress (row device_voltage)
+     - yes (unmet, listed)
+   * - FC-8
+     - Mismatch: 3.68 degrees and 6.39 % in two of ten samples; one sample stopped.
+     - blocks phase_2mhz_mismatch, match_2mhz_mismatch
+     - A block-level mismatch run of one DCC-CFA's R', B and phase, and of jq_vi's and jq_bias's
+       paired outputs, with the predicted sigmas as rows (mism bench; doc/mismatch.rst).
+     - mism (project rows); quad2m's samples
+     - see signoff/pending
+   * - FC-9
+     - Benches aimed at 0.5, 1, 2 MHz ran at 0.46, 0.966, 1.95 MHz; main corrected by hand.
+     - risks model_frequency
+     - Each bench prints its target beside its frequency (main now takes its ISETX from the
+       table too); the formula's missing term is open.
+     - main, sweep, quad2m, psrr (f_target_* and f_mhz)
+     - printing: yes; the term: no (listed)
+   * - FC-10
+     - Generated leaf schematics with no wires; size notes that contradict devices; R1 differs
+       between bench and core; dcc takes the signed lag and runs on with ISETX = -1 A; tests
+       miss the worst-picks; the Makefile keeps failed netlists; fixed junction areas.
+     - forces rework
+     - Generators retired (the .sch are the sources); junction areas from the kit's own formula
+       of w and ng; one R1 (jq_core's parameters, the DCC-CFA's unit); dcc takes the largest
+       magnitude and stops without a crossing; tests of every worst-pick in both orders; the
+       Makefile deletes failed targets and checks PDK_ROOT, make test needs no kit. The cells
+       redesigned here are to be redrawn with wires; the DCC-CFA's in the layout issue.
+     - make test; dcc
+     - yes
+   * - RA-1
+     - A proportional path above the envelope pole cannot serve (margin, the 100 kHz tone);
+       agcblk's stand-in hides the pole.
+     - blocks startup_0p5mhz, agc_stable
+     - Only the expansion's removal, with a row on the pole (FC-1); agcblk to carry the measured
+       plant per frequency and corner (open).
+     - plant; agcblk
+     - plant: see pending; agcblk: not yet
+   * - RA-2
+     - A closed-loop static amplitude-pushing row reads only the detector and AREF; 10 dB each
+       on AM and FM still gives -39.8 dBc.
+     - misleads the supply work
+     - The split reads AM and FM separately in magnitude and phase, with the core's pushing at
+       I_SETB held (plant bench) as the figure to budget.
+     - psrr_split
+     - run at tt
+   * - RA-3
+     - The benches averaged 5.4 CPU s per simulated us and every run recomputed the 8-point
+       table (40 to 55 CPU minutes).
+     - blocks landing on a 2-core CI
+     - As FC-6; the table holds only the points needed.
+     - CI's printed times
+     - yes
+   * - RA-4
+     - R' alone cannot explain the worst phase sample; B, the excess phase and the paired
+       currents must be sampled.
+     - blocks phase_2mhz_mismatch
+     - As FC-8.
+     - mism
+     - see signoff/pending
+   * - RA-5
+     - The netlist repairs move the plant, holding current and frequency: they come first.
+     - forces rework
+     - Done first in this order: generators retired, junction areas, one R1 (netlists otherwise
+       unchanged), then the plant and the loop.
+     - make netlist; dcc
+     - yes

@@ -80,19 +80,25 @@ block benches 1123 s together.
 
 ## Set-up
 
-Needed on the machine: ngspice 45 (with d_cosim and Icarus's libvvp), xschem, Icarus Verilog,
-Python 3 with NumPy, the IHP SG13G2 kit under `$PDK_ROOT`, and **signoff**, the project's
-sign-off tool. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means
-that everything that failed stands in `signoff/pending`.
+Already installed on this machine, and what CI uses as it is (versions read on 2026-12-24):
+ngspice 45 (with XSPICE's d_cosim and Icarus's libvvp), xschem 3.4.7, Icarus Verilog 13.0,
+Python 3.11 with NumPy (2.4.6; `.ci/run` installs NumPy with pip when it is missing), the IHP
+SG13G2 kit 0.3.0 under `$PDK_ROOT` (`PDK=ihp-sg13g2`), GNU make, and **signoff** 1.6c, the
+project's sign-off tool. Only a run whose last line is `SIGNOFF PASS` is signed off;
+`SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
     make          # the main job: netlists, then the main bench at tt, printing its figures
-    make test     # the project's tests
+    make test     # the project's tests (no kit or simulator needed)
 
 Other targets: `make sim BENCH=sweep CORNER=ss_cold` (one bench at one corner),
-`make signoff` (`signoff run` on every configuration in signoff/), `make netlist`. The leaf
-schematics in xschem/ are the sources, edited in xschem.
+`make signoff` (`signoff run` on every configuration in signoff/), `make netlist`. Records kept
+outside CI, each writing its file in doc/: `make integ-check` (the whole-circuit benches'
+integration against gear with a 2.5 ns step), `make crossings` (each block bench at the
+crossings of the specification's ranges), `make psrr-split` (the supply tone's AM and FM by
+block, a diagnostic). The leaf schematics in xschem/ are the sources, edited in xschem.
 CI is `.ci/run`: it installs what it uses, builds from source, runs `make test`, then
-`signoff run` on each configuration and prints `signoff/pending`.
+`signoff run` on each configuration, prints `signoff/pending`, and prints its wall and CPU
+time.
 
 ## Layout of the repository
 
