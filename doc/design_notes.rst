@@ -20,6 +20,53 @@ jq_pkdet
   5.6 pF to 0.15 pF (about 1.5 us).
 - *NMOS drains at VDDA* would see 3.6 V drain to bulk at ff. Fix: a shared PMOS diode above them.
 
+Range to the clipping amplitude (design review FC-2)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first cut read 1.07 to 0.70 of the peak from 0.2 to 0.8 V and stopped near 0.57 V of VPK. The
+redesign keeps the one hold for the four half-waves, the mean trackers and the IDIS-proportional
+discharge (DR-5). Runs named "staircase" are scratch decks (amplitude 0.2, 0.4, 0.6, 0.8, 1.0 V
+peak, about 8 cycles each, VPK over the last 4 us of each level) on the schematic's netlist; the
+bench figures are from benches/pkdet.sp.
+
+- *VPK stopped near 0.57 V* (staircase, tt, 1 MHz: 0.218, 0.393, 0.531, 0.565, 0.568 V). Two
+  causes. (1) The upper threshold U = MO + VPK came from PMOS sources with 300 kohm of
+  degeneration: at 2.8 uA the drop was 0.8 V and the device left saturation at U of about
+  2.2 V. (2) The lower comparators were NMOS pairs with L at one gate: L = MO - A reaches 0.5 V
+  at a 1 V peak (3.0 V supply), below an NMOS pair's Vgs plus its tail. Fix, first try: 40 kohm
+  degeneration and PMOS pairs for the lower comparators, with an NMOS mirror into HG.
+- *With 40 kohm the hold loop's gain rose five times* (dU/dHG about 3): the thresholds rippled
+  +-0.19 V at a 1 V peak and VPK/peak fell with amplitude (staircase, tt, 1 MHz: 1.23 at 0.2 V,
+  0.99 at 1.0 V). Fix: 100 kohm degeneration and C_H from 0.15 to 1.18 pF. The ripple then did
+  not move the ratio (C_H 1.18 against 2.4 pF: 0.908 against 0.906, ss_cold, 2 MHz, with the
+  IDIS/8 discharge of an intermediate step).
+- *VPK/peak at 0.4 V spread 7 % over the corners* (staircase: 1.025 at ss_cold 0.5 MHz, 1.059 at
+  tt 1 MHz, 1.093 at ff_hot 2 MHz) with the first cut's discharge of IDIS/16 and four IDIS/4
+  tails. Cause: with a charge of 1/16 of the tails the comparators work from the exponential
+  tail of a weak-inversion pair, so the threshold sits a few n U_T above the peak, which moves
+  with temperature. Fix: a discharge equal to one tail (IDIS/4, one 4u finger of IDIS's diode):
+  the pairs then switch fully within a +-45 degree window about each peak, where the sine
+  crosses the threshold steeply, and the threshold sits at cos(pi/4) of the peak whatever U_T
+  is. VPK = I_H RB with RB = 1.46 RA puts VPK back on the peak (measured threshold 0.686 of the
+  peak at 0.4 V).
+- *The PMOS lower pairs and their NMOS mirror read 7 % apart between ss_cold and ff_hot* at 2 MHz
+  (staircase, IDIS/8 discharge, with the upper pairs' tails cut: 0.938 against 1.010; upper
+  pairs alone 0.887 against 0.906). Cause: the mirror's diode turns off slowly at the end of each charge, a tail of
+  extra charge that grows with U_T; an ideal mirror put in for the test (scratch only) removed
+  it. Fix: no mirror. PMOS followers (4u/1u, 1 uA from IB) lift OUTx and Lx by one Vsg, and the
+  lower comparators are NMOS pairs into HG like the upper ones. Both followers of a pair sit at
+  the same voltage when the pair decides, so their Vsg cancel.
+- *At 2 MHz the reading fell 2 to 3 % below 0.5 MHz at ss_cold* with 400 kohm threshold
+  resistors (staircase: 0.674 against 0.698 before the RB scale). The threshold nodes' RC
+  (400 kohm, and up to 1.35 times that for rhigh at ss_cold) is tens of ns, a fraction of the
+  +-45 degree window. Fix: RA 200 kohm (I_H 1.4 uA at 0.4 V, 3.4 uA at 1 V). Staircase matrix at
+  0.4 V: 0.986 to 1.009 over the three corners and frequencies; 1.024 to 1.041 at 1.0 V.
+- Result (benches/pkdet.sp, schematic): see the table in the report of this change and the
+  figures below. VPK rises strictly from 0.2 to 1.0 V peak at 0.5, 1 and 2 MHz at tt, ss_cold
+  and ff_hot. The staircase holds each level 5 to 12 us, under four attack time constants at
+  2 MHz, so its readings sit up to 2 % below the settled ones (ss_cold, 2 MHz, 0.4 V: 0.981 in
+  the staircase, 1.000 in the ratio run).
+
 jq_agc_ota and jq_vi
 --------------------
 - *OTA output offset of 67 nA* with a current-splitting resistor between the fold nodes: the

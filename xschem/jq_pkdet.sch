@@ -104,20 +104,20 @@ C {lab_pin.sym} 3020 230 0 1 {name=l76 sig_type=std_logic lab=MO2}
 C {lab_pin.sym} 3020 290 0 1 {name=l77 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2980 260 0 0 {name=l78 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 3020 260 0 1 {name=l79 sig_type=std_logic lab=VSS}
-T {Hold: HG on C_H 0.15 pF (+ ~0.1 pF of devices) to VDDA; four matched copies MH 4u/2u with 300 kohm rhigh degeneration give I_H = 2 uA at 0.4 V (gm 3 uS, linear); C_H sets ripple 1.4 % at 0.5 MHz and the follow rate of a growing envelope (lag ~0.5 us at tau 1.3 us)} -100 430 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 520 0 0 {name=CH model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+T {Hold: HG on C_H 1.18 pF cmim 28u x 28u (+ devices) to VDDA; four matched copies MH 4u/2u with 100 kohm rhigh degeneration (1u/73u; drop 0.34 V at the 3.4 uA of a 1 V peak, so the U copies keep their drain above the 2.19 V threshold at 3.0 V); C_H keeps the VPK ripple near 1 % with the IDIS/4 discharge} -100 430 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 0 520 0 0 {name=CH model=cap_cmim w=28u l=28u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 490 0 1 {name=l80 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 0 550 0 1 {name=l81 sig_type=std_logic lab=HG}
-C {sg13g2_pr/rhigh.sym} 200 520 0 0 {name=RS1 w=1u l=212u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 200 520 0 0 {name=RS1 w=1u l=73u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 490 0 1 {name=l82 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 200 550 0 1 {name=l83 sig_type=std_logic lab=RS1}
-C {sg13g2_pr/rhigh.sym} 400 520 0 0 {name=RS2 w=1u l=212u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 400 520 0 0 {name=RS2 w=1u l=73u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 490 0 1 {name=l84 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 400 550 0 1 {name=l85 sig_type=std_logic lab=RS2}
-C {sg13g2_pr/rhigh.sym} 600 520 0 0 {name=RS3 w=1u l=212u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 600 520 0 0 {name=RS3 w=1u l=73u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 490 0 1 {name=l86 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 600 550 0 1 {name=l87 sig_type=std_logic lab=RS3}
-C {sg13g2_pr/rhigh.sym} 800 520 0 0 {name=RS4 w=1u l=212u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 800 520 0 0 {name=RS4 w=1u l=73u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 490 0 1 {name=l88 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 800 550 0 1 {name=l89 sig_type=std_logic lab=RS4}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 520 0 0 {name=MH1 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -155,7 +155,7 @@ C {lab_pin.sym} 2220 490 0 1 {name=l114 sig_type=std_logic lab=L2}
 C {lab_pin.sym} 2220 550 0 1 {name=l115 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2180 520 0 0 {name=l116 sig_type=std_logic lab=NL}
 C {lab_pin.sym} 2220 520 0 1 {name=l117 sig_type=std_logic lab=VSS}
-T {Thresholds U = MO + I_H R, L = MO - I_H R; VPK = I_H R: all five R 200 kohm rhigh 1u/141u, matched, so VPK equals the threshold offset; RF/CF 200 kohm / 1.35 pF (590 kHz) filter the ripple} -100 690 0 0 0.3 0.3 {}
+T {Thresholds U = MO + I_H RA, L = MO - I_H RA (RA1..4 200 kohm rhigh 1u/141u); VPK = I_H RB, RB 1u/206u = 1.46 RA: the hard-comparator thresholds sit at cos(pi/4) = 0.707 of the peak (discharge = one of four tails), measured 0.686 at 0.4 V, so RB/RA = 1/0.686 puts VPK on the peak; RF/CF 200 kohm / 1.35 pF (590 kHz) filter the ripple} -100 690 0 0 0.3 0.3 {}
 C {sg13g2_pr/rhigh.sym} 0 780 0 0 {name=RA1 w=1u l=141u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 750 0 1 {name=l118 sig_type=std_logic lab=U1}
 C {lab_pin.sym} 0 810 0 1 {name=l119 sig_type=std_logic lab=MO1}
@@ -168,7 +168,7 @@ C {lab_pin.sym} 400 810 0 1 {name=l123 sig_type=std_logic lab=MO2}
 C {sg13g2_pr/rhigh.sym} 600 780 0 0 {name=RA4 w=1u l=141u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 750 0 1 {name=l124 sig_type=std_logic lab=MO2}
 C {lab_pin.sym} 600 810 0 1 {name=l125 sig_type=std_logic lab=L2}
-C {sg13g2_pr/rhigh.sym} 800 780 0 0 {name=RB w=1u l=141u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 800 780 0 0 {name=RB w=1u l=206u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 750 0 1 {name=l126 sig_type=std_logic lab=HV}
 C {lab_pin.sym} 800 810 0 1 {name=l127 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rhigh.sym} 1000 780 0 0 {name=RF w=1u l=141u model=rhigh body=VSS spiceprefix=X b=0 m=1}
@@ -177,13 +177,13 @@ C {lab_pin.sym} 1000 810 0 1 {name=l129 sig_type=std_logic lab=VPK}
 C {sg13g2_pr/cap_cmim.sym} 1200 780 0 0 {name=CF model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 750 0 1 {name=l130 sig_type=std_logic lab=VPK}
 C {lab_pin.sym} 1200 810 0 1 {name=l131 sig_type=std_logic lab=VSS}
-T {IDIS: MI0 16u/2u PMOS diode; MI1 1u/2u discharges HG with IDIS/16 (0.1 uA at 0.5 MHz, f-proportional, so ripple and threshold offset do not change with f); MI4 one 4u finger (IDIS/4) into the NMOS diode MI5} -100 950 0 0 0.3 0.3 {}
+T {IDIS: MI0 16u/2u PMOS diode (four 4u fingers); MI1 one 4u finger discharges HG with IDIS/4 (0.43 to 1.7 uA, f-proportional, so ripple and the thresholds do not change with f), equal to one comparator tail: the comparators conduct a quarter of the time in sum, +-45 deg about each of the four peaks, where the signal crosses the threshold steeply (a weak-inversion pair's softness, which moves with temperature, then matters little); MI4 one 4u finger (IDIS/4) into the NMOS diode MI5} -100 950 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1040 0 0 {name=MI0 l=2u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1010 0 1 {name=l132 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 20 1070 0 1 {name=l133 sig_type=std_logic lab=IDIS}
 C {lab_pin.sym} -20 1040 0 0 {name=l134 sig_type=std_logic lab=IDIS}
 C {lab_pin.sym} 20 1040 0 1 {name=l135 sig_type=std_logic lab=VDDA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 1040 0 0 {name=MI1 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 1040 0 0 {name=MI1 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 1010 0 1 {name=l136 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 220 1070 0 1 {name=l137 sig_type=std_logic lab=HG}
 C {lab_pin.sym} 180 1040 0 0 {name=l138 sig_type=std_logic lab=IDIS}
@@ -219,46 +219,46 @@ C {lab_pin.sym} 620 1270 0 1 {name=l160 sig_type=std_logic lab=SK4}
 C {lab_pin.sym} 620 1330 0 1 {name=l161 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 580 1300 0 0 {name=l162 sig_type=std_logic lab=NI}
 C {lab_pin.sym} 620 1300 0 1 {name=l163 sig_type=std_logic lab=VSS}
-T {Comparators: NMOS pairs L 1u in weak inversion; charging device KA 13.6u sinks from HG, reference KB 12u: the 1.13 ratio sets mean(VPK)/peak = 1.00 (tuned at tt); upper pairs compare OUTx with U, lower pairs L with OUTx} -100 1470 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1560 0 0 {name=KA1 l=1u w=13.6u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {Comparators: NMOS pairs 12u/1u (4 fingers each side, matched, no built-in offset) in weak inversion; charging device KA sinks from HG, reference KB into ND; upper pairs compare OUTx with U, lower pairs the shifted FLx with FOx (so all four work the same way, straight into HG, with no mirror)} -100 1470 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1560 0 0 {name=KA1 l=1u w=12u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1530 0 1 {name=l164 sig_type=std_logic lab=HG}
 C {lab_pin.sym} 20 1590 0 1 {name=l165 sig_type=std_logic lab=SK1}
 C {lab_pin.sym} -20 1560 0 0 {name=l166 sig_type=std_logic lab=OUTI}
 C {lab_pin.sym} 20 1560 0 1 {name=l167 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 1560 0 0 {name=KB1 l=1u w=12u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 1560 0 0 {name=KB1 l=1u w=12u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 1530 0 1 {name=l168 sig_type=std_logic lab=ND}
 C {lab_pin.sym} 220 1590 0 1 {name=l169 sig_type=std_logic lab=SK1}
 C {lab_pin.sym} 180 1560 0 0 {name=l170 sig_type=std_logic lab=U1}
 C {lab_pin.sym} 220 1560 0 1 {name=l171 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 1560 0 0 {name=KA2 l=1u w=13.6u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1560 0 0 {name=KA2 l=1u w=12u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1530 0 1 {name=l172 sig_type=std_logic lab=HG}
 C {lab_pin.sym} 420 1590 0 1 {name=l173 sig_type=std_logic lab=SK2}
 C {lab_pin.sym} 380 1560 0 0 {name=l174 sig_type=std_logic lab=OUTQ}
 C {lab_pin.sym} 420 1560 0 1 {name=l175 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 1560 0 0 {name=KB2 l=1u w=12u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1560 0 0 {name=KB2 l=1u w=12u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 1530 0 1 {name=l176 sig_type=std_logic lab=ND}
 C {lab_pin.sym} 620 1590 0 1 {name=l177 sig_type=std_logic lab=SK2}
 C {lab_pin.sym} 580 1560 0 0 {name=l178 sig_type=std_logic lab=U2}
 C {lab_pin.sym} 620 1560 0 1 {name=l179 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 1560 0 0 {name=KA3 l=1u w=13.6u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 1560 0 0 {name=KA3 l=1u w=12u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 1530 0 1 {name=l180 sig_type=std_logic lab=HG}
 C {lab_pin.sym} 820 1590 0 1 {name=l181 sig_type=std_logic lab=SK3}
-C {lab_pin.sym} 780 1560 0 0 {name=l182 sig_type=std_logic lab=L1}
+C {lab_pin.sym} 780 1560 0 0 {name=l182 sig_type=std_logic lab=FL1}
 C {lab_pin.sym} 820 1560 0 1 {name=l183 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1560 0 0 {name=KB3 l=1u w=12u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1560 0 0 {name=KB3 l=1u w=12u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 1530 0 1 {name=l184 sig_type=std_logic lab=ND}
 C {lab_pin.sym} 1020 1590 0 1 {name=l185 sig_type=std_logic lab=SK3}
-C {lab_pin.sym} 980 1560 0 0 {name=l186 sig_type=std_logic lab=OUTI}
+C {lab_pin.sym} 980 1560 0 0 {name=l186 sig_type=std_logic lab=FO1}
 C {lab_pin.sym} 1020 1560 0 1 {name=l187 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1560 0 0 {name=KA4 l=1u w=13.6u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1560 0 0 {name=KA4 l=1u w=12u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1530 0 1 {name=l188 sig_type=std_logic lab=HG}
 C {lab_pin.sym} 1220 1590 0 1 {name=l189 sig_type=std_logic lab=SK4}
-C {lab_pin.sym} 1180 1560 0 0 {name=l190 sig_type=std_logic lab=L2}
+C {lab_pin.sym} 1180 1560 0 0 {name=l190 sig_type=std_logic lab=FL2}
 C {lab_pin.sym} 1220 1560 0 1 {name=l191 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 1560 0 0 {name=KB4 l=1u w=12u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 1560 0 0 {name=KB4 l=1u w=12u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 1530 0 1 {name=l192 sig_type=std_logic lab=ND}
 C {lab_pin.sym} 1420 1590 0 1 {name=l193 sig_type=std_logic lab=SK4}
-C {lab_pin.sym} 1380 1560 0 0 {name=l194 sig_type=std_logic lab=OUTQ}
+C {lab_pin.sym} 1380 1560 0 0 {name=l194 sig_type=std_logic lab=FO2}
 C {lab_pin.sym} 1420 1560 0 1 {name=l195 sig_type=std_logic lab=VSS}
 T {ND: PMOS diode PD 24u/1u takes the followers' and reference devices' drains, so no NMOS sees VDDA (3.6 V) drain to bulk} -100 1730 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1820 0 0 {name=PD l=1u w=24u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -366,3 +366,60 @@ C {capa.sym} 1800 2860 0 0 {name=CW10 m=1 value=10f footprint=1206 device="ceram
 T {wire load} 1815 2850 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1800 2830 0 1 {name=l262 sig_type=std_logic lab=T}
 C {lab_pin.sym} 1800 2890 0 1 {name=l263 sig_type=std_logic lab=VSS}
+T {Level shift for the lower comparators: PMOS followers FO/FL 4u/1u (bulk VDDA), 1 uA each from FS 2u/2u (one IB unit, as MB1); they lift OUTx and Lx by one Vsg (~1 V), so that an NMOS pair resolves L down to 0.5 V (a 1 V peak at 3.0 V); both followers of a pair meet at the same voltage at the decision, so their Vsg cancel; slew 25 V/us into ~40 fF, twice a 1 V peak at 2 MHz} -100 2960 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 3050 0 0 {name=FS1 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 3020 0 1 {name=l300 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 20 3080 0 1 {name=l301 sig_type=std_logic lab=FO1}
+C {lab_pin.sym} -20 3050 0 0 {name=l302 sig_type=std_logic lab=IB}
+C {lab_pin.sym} 20 3050 0 1 {name=l303 sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 3050 0 0 {name=FO1 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 3020 0 1 {name=l304 sig_type=std_logic lab=FO1}
+C {lab_pin.sym} 220 3080 0 1 {name=l305 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 180 3050 0 0 {name=l306 sig_type=std_logic lab=OUTI}
+C {lab_pin.sym} 220 3050 0 1 {name=l307 sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 3050 0 0 {name=FS2 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 3020 0 1 {name=l308 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 420 3080 0 1 {name=l309 sig_type=std_logic lab=FL1}
+C {lab_pin.sym} 380 3050 0 0 {name=l310 sig_type=std_logic lab=IB}
+C {lab_pin.sym} 420 3050 0 1 {name=l311 sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 3050 0 0 {name=FL1 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 3020 0 1 {name=l312 sig_type=std_logic lab=FL1}
+C {lab_pin.sym} 620 3080 0 1 {name=l313 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 580 3050 0 0 {name=l314 sig_type=std_logic lab=L1}
+C {lab_pin.sym} 620 3050 0 1 {name=l315 sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 3050 0 0 {name=FS3 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 3020 0 1 {name=l316 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 820 3080 0 1 {name=l317 sig_type=std_logic lab=FO2}
+C {lab_pin.sym} 780 3050 0 0 {name=l318 sig_type=std_logic lab=IB}
+C {lab_pin.sym} 820 3050 0 1 {name=l319 sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 3050 0 0 {name=FO2 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 3020 0 1 {name=l320 sig_type=std_logic lab=FO2}
+C {lab_pin.sym} 1020 3080 0 1 {name=l321 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 980 3050 0 0 {name=l322 sig_type=std_logic lab=OUTQ}
+C {lab_pin.sym} 1020 3050 0 1 {name=l323 sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 3050 0 0 {name=FS4 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 3020 0 1 {name=l324 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1220 3080 0 1 {name=l325 sig_type=std_logic lab=FL2}
+C {lab_pin.sym} 1180 3050 0 0 {name=l326 sig_type=std_logic lab=IB}
+C {lab_pin.sym} 1220 3050 0 1 {name=l327 sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 3050 0 0 {name=FL2 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 3020 0 1 {name=l328 sig_type=std_logic lab=FL2}
+C {lab_pin.sym} 1420 3080 0 1 {name=l329 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1380 3050 0 0 {name=l330 sig_type=std_logic lab=L2}
+C {lab_pin.sym} 1420 3050 0 1 {name=l331 sig_type=std_logic lab=VDDA}
+C {capa.sym} 2000 2860 0 0 {name=CW11 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+T {wire load} 2015 2850 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2000 2830 0 1 {name=l332 sig_type=std_logic lab=FO1}
+C {lab_pin.sym} 2000 2890 0 1 {name=l333 sig_type=std_logic lab=VSS}
+C {capa.sym} 2200 2860 0 0 {name=CW12 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+T {wire load} 2215 2850 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2200 2830 0 1 {name=l334 sig_type=std_logic lab=FL1}
+C {lab_pin.sym} 2200 2890 0 1 {name=l335 sig_type=std_logic lab=VSS}
+C {capa.sym} 2400 2860 0 0 {name=CW13 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+T {wire load} 2415 2850 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2400 2830 0 1 {name=l336 sig_type=std_logic lab=FO2}
+C {lab_pin.sym} 2400 2890 0 1 {name=l337 sig_type=std_logic lab=VSS}
+C {capa.sym} 2600 2860 0 0 {name=CW14 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+T {wire load} 2615 2850 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2600 2830 0 1 {name=l338 sig_type=std_logic lab=FL2}
+C {lab_pin.sym} 2600 2890 0 1 {name=l339 sig_type=std_logic lab=VSS}
