@@ -104,8 +104,8 @@ C {lab_pin.sym} 3020 230 0 1 {name=l76 sig_type=std_logic lab=MO2}
 C {lab_pin.sym} 3020 290 0 1 {name=l77 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2980 260 0 0 {name=l78 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 3020 260 0 1 {name=l79 sig_type=std_logic lab=VSS}
-T {Hold: HG on C_H 1.18 pF cmim 28u x 28u (+ devices) to VDDA; four matched copies MH 4u/2u with 100 kohm rhigh degeneration (1u/73u; drop 0.34 V at the 3.4 uA of a 1 V peak, so the U copies keep their drain above the 2.19 V threshold at 3.0 V); C_H keeps the VPK ripple near 1 % with the IDIS/4 discharge} -100 430 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 520 0 0 {name=CH model=cap_cmim w=28u l=28u m=1 spiceprefix=X}
+T {Hold: HG on C_H 0.60 pF cmim 20u x 20u (+ devices) to VDDA; four matched copies MH 4u/2u with 100 kohm rhigh degeneration (1u/73u; drop 0.34 V at the 3.4 uA of a 1 V peak, so the U copies keep their drain above the 2.19 V threshold at 3.0 V); C_H sets the VPK ripple (1.2 % at tt) against the attack (tau 1.4 us at 0.5 MHz) and the decay (0.4 V/us) with the IDIS/4 discharge} -100 430 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 0 520 0 0 {name=CH model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 490 0 1 {name=l80 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 0 550 0 1 {name=l81 sig_type=std_logic lab=HG}
 C {sg13g2_pr/rhigh.sym} 200 520 0 0 {name=RS1 w=1u l=73u model=rhigh body=VSS spiceprefix=X b=0 m=1}
