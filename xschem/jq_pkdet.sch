@@ -535,7 +535,7 @@ C {capa.sym} 1800 3790 0 0 {name=CW10 m=1 value=10f footprint=1206 device="ceram
 T {wire load} 1815 3780 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1800 3760 0 1 {name=l262 sig_type=std_logic lab=T}
 C {lab_pin.sym} 1800 3820 0 1 {name=l263 sig_type=std_logic lab=VSS}
-T {Level shift for the lower comparators: PMOS followers FO/FL 4u/1u (bulk VDDA), 1 uA each from FS 2u/2u (one IB unit, as MB1); they lift OUTx and Lx by one Vsg (~1 V), so that an NMOS pair resolves L down to 0.5 V (a 1 V peak at 3.0 V); both followers of a pair meet at the same voltage at the decision, so their Vsg cancel; slew 25 V/us into ~40 fF, twice a 1 V peak at 2 MHz} -100 3900 0 0 0.3 0.3 {}
+T {Level shift for the lower comparators: PMOS followers FO/FL 4u/1u (bulk VDDA), 1 uA each from FS 2u/2u (one IB unit, as MB1); they lift OUTx and Lx by one Vsg (~1 V), so that an NMOS pair resolves L down to 0.5 V (a 1 V peak at 3.0 V); both followers of a pair meet at the same voltage at the decision, so their Vsg cancel; slew 25 V/us into ~40 fF, twice a 1 V peak at 2 MHz. Clamps CO/CL 4u/1u (gate MO, one on each follower, matched) hold FO below MO + Vsg (2.85 V at ff_hot with a 1 V peak), so that no comparator gate sees more than 3.3 V; they conduct only above the mean, where the lower comparators do not decide. Followers and clamps return through the NMOS diode MFD 4u/2u (FD ~0.7 V), so that none sees VDDA from drain to bulk} -100 3900 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 4060 0 0 {name=FS1 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 4180 0 0 {name=FO1 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 4060 0 0 {name=FS2 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -588,10 +588,54 @@ C {lab_pin.sym} 20 4180 0 1 {name=ls18 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 220 4180 0 1 {name=ls19 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 420 4180 0 1 {name=ls20 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 620 4180 0 1 {name=ls21 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 20 4210 0 1 {name=ls22 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 220 4210 0 1 {name=ls23 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 420 4210 0 1 {name=ls24 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 620 4210 0 1 {name=ls25 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 4180 0 0 {name=CO1 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 4180 0 0 {name=CL1 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 4180 0 0 {name=CO2 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 4180 0 0 {name=CL2 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1580 4300 0 0 {name=MFD l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 820 4150 820 4120 {lab=FO1}
+C {lab_pin.sym} 820 4120 0 1 {name=ls26 sig_type=std_logic lab=FO1}
+N 1020 4150 1020 4120 {lab=FL1}
+C {lab_pin.sym} 1020 4120 0 1 {name=ls27 sig_type=std_logic lab=FL1}
+N 1220 4150 1220 4120 {lab=FO2}
+C {lab_pin.sym} 1220 4120 0 1 {name=ls28 sig_type=std_logic lab=FO2}
+N 1420 4150 1420 4120 {lab=FL2}
+C {lab_pin.sym} 1420 4120 0 1 {name=ls29 sig_type=std_logic lab=FL2}
+N 780 4180 760 4180 {lab=MO1}
+C {lab_pin.sym} 760 4180 0 0 {name=ls30 sig_type=std_logic lab=MO1}
+N 980 4180 960 4180 {lab=MO1}
+C {lab_pin.sym} 960 4180 0 0 {name=ls31 sig_type=std_logic lab=MO1}
+N 1180 4180 1160 4180 {lab=MO2}
+C {lab_pin.sym} 1160 4180 0 0 {name=ls32 sig_type=std_logic lab=MO2}
+N 1380 4180 1360 4180 {lab=MO2}
+C {lab_pin.sym} 1360 4180 0 0 {name=ls33 sig_type=std_logic lab=MO2}
+C {lab_pin.sym} 820 4180 0 1 {name=ls34 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1020 4180 0 1 {name=ls35 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1220 4180 0 1 {name=ls36 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 1420 4180 0 1 {name=ls37 sig_type=std_logic lab=VDDA}
+N 20 4210 20 4240 {lab=FD}
+N 220 4210 220 4240 {lab=FD}
+N 420 4210 420 4240 {lab=FD}
+N 620 4210 620 4240 {lab=FD}
+N 820 4210 820 4240 {lab=FD}
+N 1020 4210 1020 4240 {lab=FD}
+N 1220 4210 1220 4240 {lab=FD}
+N 1420 4210 1420 4240 {lab=FD}
+N 20 4240 220 4240 {lab=FD}
+N 220 4240 420 4240 {lab=FD}
+N 420 4240 620 4240 {lab=FD}
+N 620 4240 820 4240 {lab=FD}
+N 820 4240 1020 4240 {lab=FD}
+N 1020 4240 1220 4240 {lab=FD}
+N 1220 4240 1420 4240 {lab=FD}
+N 1420 4240 1540 4240 {lab=FD}
+N 1540 4240 1600 4240 {lab=FD}
+N 1600 4240 1600 4270 {lab=FD}
+N 1540 4240 1540 4300 {lab=FD}
+N 1540 4300 1560 4300 {lab=FD}
+C {lab_pin.sym} 1600 4240 0 1 {name=ls38 sig_type=std_logic lab=FD}
+C {lab_pin.sym} 1600 4330 0 1 {name=ls39 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1600 4300 0 1 {name=ls40 sig_type=std_logic lab=VSS}
 C {capa.sym} 2000 3790 0 0 {name=CW11 m=1 value=10f footprint=1206 device="ceramic capacitor"}
 T {wire load} 2015 3780 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2000 3760 0 1 {name=l332 sig_type=std_logic lab=FO1}
