@@ -50,10 +50,11 @@ bench figures are from benches/pkdet.sp.
   is. VPK = I_H RB with RB = 1.46 RA puts VPK back on the peak (measured threshold 0.686 of the
   peak at 0.4 V).
 - *The PMOS lower pairs and their NMOS mirror read 7 % apart between ss_cold and ff_hot* at 2 MHz
-  (staircase, IDIS/8 discharge, with the upper pairs' tails cut: 0.938 against 1.010; upper
-  pairs alone 0.887 against 0.906). Cause: the mirror's diode turns off slowly at the end of each charge, a tail of
-  extra charge that grows with U_T; an ideal mirror put in for the test (scratch only) removed
-  it. Fix: no mirror. PMOS followers (4u/1u, 1 uA from IB) lift OUTx and Lx by one Vsg, and the
+  (staircase, IDIS/8 discharge, with the upper pairs' tails cut: 0.938 against 1.010; the upper
+  pairs alone: 0.887 against 0.906). Cause: the mirror's diode turns off slowly at the end of
+  each charge, a tail of extra charge that grows with U_T (with an ideal mirror in its place, a
+  scratch test only, all four pairs read 2.3 % lower at ss_cold and 3.6 % lower at ff_hot).
+  Fix: no mirror. PMOS followers (4u/1u, 1 uA from IB) lift OUTx and Lx by one Vsg, and the
   lower comparators are NMOS pairs into HG like the upper ones. Both followers of a pair sit at
   the same voltage when the pair decides, so their Vsg cancel.
 - *At 2 MHz the reading fell 2 to 3 % below 0.5 MHz at ss_cold* with 400 kohm threshold
@@ -61,11 +62,56 @@ bench figures are from benches/pkdet.sp.
   (400 kohm, and up to 1.35 times that for rhigh at ss_cold) is tens of ns, a fraction of the
   +-45 degree window. Fix: RA 200 kohm (I_H 1.4 uA at 0.4 V, 3.4 uA at 1 V). Staircase matrix at
   0.4 V: 0.986 to 1.009 over the three corners and frequencies; 1.024 to 1.041 at 1.0 V.
-- Result (benches/pkdet.sp, schematic): see the table in the report of this change and the
-  figures below. VPK rises strictly from 0.2 to 1.0 V peak at 0.5, 1 and 2 MHz at tt, ss_cold
-  and ff_hot. The staircase holds each level 5 to 12 us, under four attack time constants at
-  2 MHz, so its readings sit up to 2 % below the settled ones (ss_cold, 2 MHz, 0.4 V: 0.981 in
-  the staircase, 1.000 in the ratio run).
+- *Attack 1.9 us at 0.5 MHz with C_H 1.18 pF* (pkdet bench, tt: tau_att_us_05), slower than the
+  loop's plan (a detector pole above 125 kHz, 1.3 us). Fix: C_H 0.60 pF (20u x 20u): 1.36 us at
+  tt, with VPK ripple 1.2 % (0.6 % before) and a decay of 0.41 V/us (0.30 before); the ratio rows
+  moved by under 0.1 % (scratch decks of the bench, tt and ss_cold).
+- *A follower saw 3.46 V from source to drain at ff_hot, and a comparator gate 3.46 V* (scratch
+  deck, 1.0 V peak at 1 MHz: FO1 rises to VDDA - 0.14 V when OUT_I is high, drain at VSS; KB3's
+  gate is FO1); DR-7 allows 3.3 V. Fix: clamps CO/CL 4u/1u with their gate at MO, one on each
+  follower so that both sides of a pair stay matched, hold FO at MO + Vsg (2.85 V at ff_hot); they
+  conduct only above the mean, where the lower comparators do not decide. The followers and
+  clamps return through the NMOS diode MFD (FD 0.71 to 0.87 V): largest follower source-drain
+  2.16 V at ff_hot, 1.78 V at ss_cold. VPK moved by under 0.05 %.
+- Open: the hold copy MH1 has its drain at HV (= VPK before RF): with no amplitude, before the
+  oscillation, it sees VDDA - 0.1 V from source to drain and VDDA from drain to bulk (3.5 and
+  3.6 V at ff_hot); the first cut had the same. So does MLF of the fast-mode bias, 3.57 V from
+  source to drain once MST has taken its current. A scratch scan of every device's terminal pairs
+  (ff_hot, 1 MHz, amplitude 0, 0.4 and 1.0 V) finds no other above 3.2 V. Not changed here; a
+  cascode with its own well would cure MH1 at the cost of one more bias.
+- Result: benches/pkdet.sp on the drawn schematic, `signoff sim` at each corner (rows
+  pkdet_ratio_*, pkdet_range and pkdet_ratio_1v0_* met at all three):
+
+  ======================================  ========  ========  ========
+  figure                                  tt        ss_cold   ff_hot
+  ======================================  ========  ========  ========
+  VPK/peak at 0.4 V, 0.5 / 1 / 2 MHz      1.007     1.010     1.004
+                                          1.006     1.008     1.004
+                                          1.001     1.003     0.999
+  VPK/peak at 1.0 V, 0.5 / 1 / 2 MHz      1.042     1.040     1.041
+                                          1.036     1.029     1.036
+                                          1.031     1.024     1.031
+  range_mono (0.2 to 1.0 V, 3 freq.)      1         1         1
+  dVPK/dA at 0.4 V, 1 MHz (+10 % step)    1.045     1.050     1.031
+  attack tau, 0.5 / 1 / 2 MHz (us)        1.35      1.76      1.04
+                                          1.03      1.34      0.75
+                                          0.85      1.16      0.59
+  decay after 1.0 to 0.4 V, 0.5 / 1 /     0.41      0.30      0.53
+  2 MHz (V/us, 80 to 40 % of the drop)    0.47      0.32      0.70
+                                          0.49      0.32      0.81
+  ripple, worst of 3 freq. (%)            1.18      0.73      1.82
+  supply current, 1 MHz, less IDIS (uA)   29.5      28.0      32.3
+  ======================================  ========  ========  ========
+
+  The staircase holds each level 5 to 12 us, four or more attack time constants, so its readings
+  sit up to 2 % below settled ones (ss_cold, 2 MHz, 0.4 V: 0.981 in the staircase, 1.000 in the
+  ratio run); 8 to 12 us after the drop to 0.4 V the reading is within 2 % of the one before
+  the staircase (recover_*: 1.000 to 1.020).
+  The cold-start figures of the bench: t_acq_us 6.8 (tt), 8.4 (ss_cold), 6.1 (ff_hot).
+  Crossings, run once outside CI (the same deck with a hand-made header): ff, 3.0 V, 85 C with
+  slow passives: VPK/peak 1.003, 1.002, 0.998 at 0.4 V and 1.036, 1.029, 1.025 at 1.0 V
+  (0.5, 1, 2 MHz), monotonic; ss, 3.6 V, -20 C with fast passives: 1.013, 1.012, 1.006 and
+  1.045, 1.039, 1.034, monotonic.
 
 jq_agc_ota and jq_vi
 --------------------
