@@ -21,16 +21,15 @@ import measure  # noqa: E402
 
 K = 8  # tap ratio of the R3 dividers (spice/jq_core.spice)
 
-# Integration of the whole-circuit runs (design review FC-6): the trapezoidal rule with a 10 ns
-# maximum step took 0.62 times the CPU of gear at 5 ns on main at tt with the same figures
-# (frequency 0.004 %, amplitude 0.02 %, THD 0.001 points). The
-# reference that each bench is checked against (make integ-check, recorded in doc/integration.rst,
-# not in CI) is gear with a 2.5 ns maximum step: JQ_INTEG=ref selects it.
-INTEG = {"run": ("trap", "10n"), "ref": ("gear", "2.5n")}
+# Integration of the whole-circuit runs (design review FC-6): trap with a 10 ns maximum step took
+# 0.62 times the CPU of gear at 5 ns on main at tt with the same figures (frequency 0.004 %,
+# amplitude 0.02 %, THD 0.001 points). make integ-check compares both (JQ_INTEG=gear5) with the
+# reference, gear with a 2.5 ns step (JQ_INTEG=ref), on every bench (doc/integration.rst).
+INTEG = {"run": ("trap", "10n"), "gear5": ("gear", "5n"), "ref": ("gear", "2.5n")}
 
 
 def integ():
-    """(method, maximum step) of the whole-circuit runs: 'run' unless JQ_INTEG=ref."""
+    """(method, maximum step) of the whole-circuit runs: INTEG['run'] unless JQ_INTEG names another."""
     key = os.environ.get("JQ_INTEG", "run")
     if key not in INTEG:
         raise SimError(f"JQ_INTEG={key!r}: want one of {sorted(INTEG)}")

@@ -49,9 +49,15 @@ def main():
     with open(os.path.join(jqsim.ROOT, "spice", "jq_core.spice")) as fh:
         core = fh.read()
     isetx = jqsim.isetx_for(F, jqsim.tuning_table([F]))
-    shares = {}
+    shares, failed = {}, []
     for group, insts in list(GROUPS.items()) + [("all", sum(GROUPS.values(), []))]:
-        d = jqsim.oscillator(f"split_{group}", T_SETTLE_US + T_WIN_US, isetx, core=core_with_tone(core, insts))
+        try:
+            d = jqsim.oscillator(f"split_{group}", T_SETTLE_US + T_WIN_US, isetx, core=core_with_tone(core, insts))
+        except jqsim.SimError as exc:
+            # one stopped run leaves the others' shares readable; the bench still fails at the end
+            print(f"* {group}: {exc}")
+            failed.append(group)
+            continue
         t = d["time"]
         t0 = t[-1] - T_WIN_US * 1e-6
         worst_m, worst_p, worst_sb = 0, 0, -1e9
@@ -70,12 +76,15 @@ def main():
         jqsim.emit(f"{group}_am_per_v", abs(worst_m) / TONE)
         jqsim.emit(f"{group}_fm_pct_per_v", 100 * abs(worst_p) * FM / f0 / TONE)
         jqsim.emit(f"{group}_sideband_dbc", worst_sb)
-    m_sum = sum(shares[g][0] for g in GROUPS)
-    p_sum = sum(shares[g][1] for g in GROUPS)
-    jqsim.emit("sum_am_pct", 100 * abs(m_sum))
-    jqsim.emit("sum_pm_mrad", 1e3 * abs(p_sum))
-    jqsim.emit("sum_sideband_dbc", 20 * math.log10(max(abs(m_sum + p_sum), abs(m_sum - p_sum)) / 2))
+    if all(g in shares for g in GROUPS):
+        m_sum = sum(shares[g][0] for g in GROUPS)
+        p_sum = sum(shares[g][1] for g in GROUPS)
+        jqsim.emit("sum_am_pct", 100 * abs(m_sum))
+        jqsim.emit("sum_pm_mrad", 1e3 * abs(p_sum))
+        jqsim.emit("sum_sideband_dbc", 20 * math.log10(max(abs(m_sum + p_sum), abs(m_sum - p_sum)) / 2))
     jqsim.emit_cpu()
+    if failed:
+        raise jqsim.SimError(f"runs that stopped: {', '.join(failed)}")
 
 
 if __name__ == "__main__":

@@ -269,6 +269,13 @@ Cost of the runs (design review FC-6, RA-3)
   Fix: the table holds only the points a bench needs: from a first guess ISETX steps by 1.4
   towards each target until two points bracket it (two or three points a target): 76 s for
   the three targets of sweep at tt against 106 s for the eight points (scratch runs).
+- *Runs stop at random points with 'timestep too small'.* Two scratch runs of the whole circuit
+  at tt (1 MHz, 102 us, ISETX typed as 11.2217 uA) stopped at 19.6 us, with trap and a 10 ns step
+  and with gear and 5 ns alike, and with the old detector as with the new, where main's run at
+  ISETX = 11.22172 uA went through; psrr_split's run with the tone on every block stopped at
+  15.2 us. A change in the sixth digit moves the stop: the circuit has events (the logic's
+  edges, the comparators' decisions) at which the solver sits at its edge. Not mended yet
+  (signoff/pending: bias_start_convergence, now any point of a run).
 - *A comparison of trap and gear read a dead circuit.* A scratch copy of main's deck run outside
   the sign-off's folder lost the logic (its d_cosim path is a link in that folder), so the
   outputs never oscillated; its CPU figures were discarded. Integration settings are checked

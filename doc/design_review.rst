@@ -252,10 +252,11 @@ in the README's table of results with the run that made it.
      - 23,867 time points at the 5 ns gear limit; the tuning table in every run; CI 532 CPU
        minutes.
      - blocks landing once the extracted core, model and flow are added
-     - Trap with a 10 ns step (gear 2.5 ns as the reference, make integ-check); one thread per
-       ngspice run (the command benches had two); the tuning table holds only the points a bench
-       needs; .ci/run prints its wall and CPU time and each command bench its cpu_s. Shorter runs
-       wait for the settled loop (FC-4).
+     - Trap with a 10 ns step; one thread per ngspice run (the command benches had two); the
+       tuning table holds only the points a bench needs; .ci/run prints its wall and CPU time
+       and each command bench its cpu_s; make integ-check compares trap and gear at 5 ns with
+       gear at 2.5 ns on every bench (not yet recorded). Shorter runs wait for the settled loop
+       (FC-4).
      - CI's printed times
      - yes
    * - FC-7

@@ -1,0 +1,93 @@
+Supply tone split by block
+==========================
+
+Design review FC-5 and RA-2: where the 20 mV, 100 kHz tone on VDDA enters the oscillator at
+1 MHz. Diagnostic bench ``psrr_split`` (``make psrr-split``; benches/psrr_split.py): each run puts
+the tone on the VDDA pin of one group of jq_core's blocks only, the others on the clean supply;
+from both sidebands of each output it reads the AM index M and the phase modulation P as complex
+numbers (their phase against the tone), which add over the groups. The output with the worse
+sideband is reported.
+
+Run: ``signoff sim benches/diag.toml psrr_split --corner tt`` on 2026-12-24, started from the tree
+committed as d585528 (schematic; the detector before its redesign), ISETX 11.22 uA from
+the tuning search (0.962 MHz). The run with the tone on every group stopped with 'timestep too
+small' at 15.2 us (the kick's release); the shares' sum is compared with psrr's figure instead.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tone on
+     - Worse sideband (dBc)
+     - AM index m (%), phase (deg)
+     - PM b (mrad), phase (deg)
+     - FM deviation (kHz)
+     - AM per volt
+     - FM per volt (%/V)
+   * - DCC-CFAs (xa, xb)
+     - -39.9
+     - 0.244, 134
+     - 18.2, -78
+     - 1.82
+     - 0.12
+     - 9.45
+   * - jq_vcm (VCM, VCMO, VKICK)
+     - -28.0
+     - 4.51, 14
+     - 35.7, 36
+     - 3.57
+     - 2.25
+     - 18.6
+   * - jq_bias
+     - -93.1
+     - 0.000
+     - 0.002
+     - 0.000
+     - 0.000
+     - 0.00
+   * - jq_kick
+     - -92.7
+     - 0.001
+     - 0.011
+     - 0.001
+     - 0.000
+     - 0.01
+   * - amplitude loop (jq_pkdet, jq_agc_ota, jq_vi, jq_cmp)
+     - -45.5
+     - 0.662, -80
+     - 4.10, -95
+     - 0.41
+     - 0.33
+     - 2.13
+   * - level shifters
+     - -52.7
+     - 0.267, 25
+     - 1.97, 28
+     - 0.20
+     - 0.13
+     - 1.02
+   * - sum of the groups
+     - -28.0
+     - 4.61, 9
+     - 34.1, 0
+     - 3.41
+     - 2.31
+     - 17.7
+
+psrr at tt on the same circuit gave -29.8 dBc in the last sign-off run (README); the sum's -28.0
+agrees within the interaction of the groups, which the stopped all-groups run would have shown.
+
+Reading
+-------
+- jq_vcm carries almost all of it: VCM is a divider of VDDA, so it follows the tone (9.8 mV of
+  the 20 mV, FC-5), and every node of the core is referred to VCM while C1 and C2 are grounded to
+  VSS: the tone's VCM ripple drives a current C dVCM/dt into each integrator node. Its AM alone
+  (2.25 /V) is nine times the plan's 0.25 /V budget, its FM (18.6 %/V) six times the 3 %/V.
+- The DCC-CFAs alone give -39.9 dBc, mostly FM (9.45 %/V): R_X moves with the supply; this too is
+  three times the plan's FM budget.
+- The amplitude loop's blocks and the level shifters add -45 and -53 dBc; bias and kick nothing.
+
+Budgets (architecture 5.6, FC-5: AM and FM must each fall 10.2 dB at the least; the plan asks
+17 dB for AM and 14 dB for FM): VCM must come from a reference that does not follow VDDA (or the
+core's capacitors must return to VCM), which changes the plan and goes to the architecture
+review first; the DCC-CFAs' FM must fall about 10 dB (R_X's supply dependence: the tuning map's
+and the X stage's bias lines). These fixes are open (signoff/pending: supply_sideband).
