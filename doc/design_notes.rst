@@ -113,6 +113,17 @@ bench figures are from benches/pkdet.sp.
   (0.5, 1, 2 MHz), monotonic; ss, 3.6 V, -20 C with fast passives: 1.013, 1.012, 1.006 and
   1.045, 1.039, 1.034, monotonic.
 
+- *The redesigned detector (range to 1.0 V) broke the whole circuit at 1 MHz* (scratch runs of
+  main's deck at tt, ISETX 11.22 uA, 102 us, the same run with each detector): with the new cell
+  OUT_I swung -0.77 to +0.60 V about VCMO around a 401 mV fundamental (THD 3.55 %, harmonics 2
+  and 3 near 10 mV), VPK rippled between 0.22 and 0.65 V and READY never rose; with the first
+  cut, -0.42 to +0.42 V, THD 0.74 %, VPK 0.412 to 0.418 V and READY at 95 us. The block bench
+  drives the detector from ideal sources through 1 kohm and does not show it: the new cell's
+  comparators and clamps kick back into the outputs, whose source is the DCC-CFA's buffer. The
+  first cut is back in the product; the redesign (drawn with wires) waits on a branch for a
+  bench that drives it from the buffers, and the rows pkdet_range and pkdet_ratio_1v0_* that
+  its bench added stay unmet with the first cut (signoff/pending).
+
 jq_agc_ota and jq_vi
 --------------------
 - *OTA output offset of 67 nA* with a current-splitting resistor between the fold nodes: the
