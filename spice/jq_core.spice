@@ -25,11 +25,9 @@
 + OSC_EN_D KICK_D AGC_RUN_D AMP_LO_D AMP_HI_D
 + OUT_I OUT_Q VCMO VCMOS VCM VCMS
 
-* --- bias, common mode, kick -------------------------------------------------------------
+* --- bias and common mode -----------------------------------------------------------------
 xbias VDDA VSS IBIAS osc_en osc_enb ib_dca ib_dcb ib_vcm ib_pk ib_ota ib_vi ib_cmp jq_bias
 xvcm  VDDA VSS ib_vcm osc_en osc_enb VCM VCMS VCMO VCMOS vkick jq_vcm
-* kick: N1 held at VKICK (VCM + 50 mV), N2 at VCM while KICK is high; released together
-xkick VDDA VSS kick kickb vkick VCM n1 n2 jq_kick
 
 * --- the two integrators ------------------------------------------------------------------
 * integrator A: Y from tapQ (N2/k), ZN into N1, ZB back into N2, buffer W = N1 -> OUT_I;
@@ -38,6 +36,43 @@ xa VDDA VSS VCM ib_dca ISETX1 isba osc_en osc_enb tapq xa_x VCM n1 n2 n1 OUT_I i
 * integrator B: Y from tapI (N1/k), ZP into N2, ZB back into N1, buffer W = N2 -> OUT_Q;
 * ZN unused, returned to VCM; its replica copy I_A/4 (IAO) sets the tracking part of jq_vi's preset
 xb VDDA VSS VCM ib_dcb ISETX2 isbb osc_en osc_enb tapi xb_x n2 VCM n1 n2 OUT_Q iao_b jq_dcc_cfa
+* the oscillator's passive network and kick switch (jq_osc_net, below): R1 of each half, C1 and
+* C2, the two R3 dividers with their taps, the kick, and the wire loads of these nets
+xnet VDDA VSS VCM kick kickb vkick n1 n2 tapi tapq xa_x xb_x jq_osc_net
+
+* --- amplitude loop -----------------------------------------------------------------------
+* full-wave detector of OUT_I and OUT_Q, discharge current I_A/4 from the replica of A
+xpk  VDDA VSS ib_pk OUT_I OUT_Q iao_a vpk jq_pkdet
+* folded-cascode OTA, VPK against AREF, into C_AGC + R_Z (VC); held at the preset while AGC_RUN low
+xota VDDA VSS ib_ota vpk AREF agc_run agc_runb vc vcp jq_agc_ota
+* VC to the two matched I_SETB currents; VCP: the value VC is held at while AGC_RUN is low, shared by both
+xvi  VDDA VSS ib_vi vc agc_run agc_runb isba isbb vcp iao_b jq_vi
+* window comparator: AMP_LO (VPK > 0.9 AREF) and AMP_HI (VPK > 1.1 AREF)
+xcmp VDDA VSS ib_cmp vpk AREF amp_lo amp_hi jq_cmp
+
+* --- level shifters: logic outputs up, comparator outputs down ---------------------------
+xlsu_osc  VDDA VSS VDDD OSC_EN_D  osc_en  osc_enb  jq_ls_up
+xlsu_kick VDDA VSS VDDD KICK_D    kick    kickb    jq_ls_up
+xlsu_agc  VDDA VSS VDDD AGC_RUN_D agc_run agc_runb jq_ls_up
+xlsd_lo   VDDA VSS VDDD amp_lo AMP_LO_D jq_ls_dn
+xlsd_hi   VDDA VSS VDDD amp_hi AMP_HI_D jq_ls_dn
+
+* --- estimated wire loads of the top-level routing (removed once the core is drawn) ----------
+* wire load: VPK and VC
+cw_vpk vpk VSS 20f
+cw_vc vc VSS 20f
+.ends jq_core
+
+* jq_osc_net: the passive part of the oscillator loop and its kick switch. jq_core wires the two
+* DCC-CFAs to it; the plant bench (benches/plant.py) wires the same two cells to it with fixed
+* I_SETB, so that the loop it measures is the product's.
+*   N1, N2      the integrator nodes (C1, C2 to VSS, R3 dividers to VCM)
+*   TAPI, TAPQ  the dividers' taps, N1/k and N2/k, to Y of DCC-CFA B and A
+*   XA, XB      X of DCC-CFA A and B, each to VCM through its R1
+*   KICK, KICKB, VKICK  the kick switch: N1 held at VKICK, N2 at VCM while KICK is high
+.subckt jq_osc_net VDDA VSS VCM KICK KICKB VKICK n1 n2 tapi tapq xa_x xb_x
+* kick: N1 held at VKICK (VCM + 50 mV), N2 at VCM while KICK is high; released together
+xkick VDDA VSS KICK KICKB VKICK VCM n1 n2 jq_kick
 * R1 of each half, X to VCM
 xr1a xa_x VCM VSS rppd w={jq_r1_w} l={jq_r1_l} b=0
 xr1b xb_x VCM VSS rppd w={jq_r1_w} l={jq_r1_l} b=0
@@ -76,25 +111,6 @@ xr3q_5 r3q4 r3q5 VSS rppd w={jq_r3u_w} l={jq_r3u_l} b=0
 xr3q_6 r3q5 r3q6 VSS rppd w={jq_r3u_w} l={jq_r3u_l} b=0
 xr3q_7 r3q6 tapq VSS rppd w={jq_r3u_w} l={jq_r3u_l} b=0
 xr3q_8 tapq VCM  VSS rppd w={jq_r3u_w} l={jq_r3u_l} b=0
-
-* --- amplitude loop -----------------------------------------------------------------------
-* full-wave detector of OUT_I and OUT_Q, discharge current I_A/4 from the replica of A
-xpk  VDDA VSS ib_pk OUT_I OUT_Q iao_a vpk jq_pkdet
-* folded-cascode OTA, VPK against AREF, into C_AGC + R_Z (VC); held at the preset while AGC_RUN low
-xota VDDA VSS ib_ota vpk AREF agc_run agc_runb vc vcp jq_agc_ota
-* VC to the two matched I_SETB currents; VCP: the value VC is held at while AGC_RUN is low, shared by both
-xvi  VDDA VSS ib_vi vc agc_run agc_runb isba isbb vcp iao_b jq_vi
-* window comparator: AMP_LO (VPK > 0.9 AREF) and AMP_HI (VPK > 1.1 AREF)
-xcmp VDDA VSS ib_cmp vpk AREF amp_lo amp_hi jq_cmp
-
-* --- level shifters: logic outputs up, comparator outputs down ---------------------------
-xlsu_osc  VDDA VSS VDDD OSC_EN_D  osc_en  osc_enb  jq_ls_up
-xlsu_kick VDDA VSS VDDD KICK_D    kick    kickb    jq_ls_up
-xlsu_agc  VDDA VSS VDDD AGC_RUN_D agc_run agc_runb jq_ls_up
-xlsd_lo   VDDA VSS VDDD amp_lo AMP_LO_D jq_ls_dn
-xlsd_hi   VDDA VSS VDDD amp_hi AMP_HI_D jq_ls_dn
-
-* --- estimated wire loads of the top-level routing (removed once the core is drawn) ----------
 * wire load: N1, N2 run from the caps to two DCC-CFAs, the detector side and the kick switch
 cw_n1 n1 VSS 60f
 cw_n2 n2 VSS 60f
@@ -106,7 +122,4 @@ cw_xa xa_x VSS 15f
 cw_xb xb_x VSS 15f
 * wire load: VCM is the widest-spread net of the core
 cw_vcm VCM VSS 200f
-* wire load: VPK and VC
-cw_vpk vpk VSS 20f
-cw_vc vc VSS 20f
-.ends jq_core
+.ends jq_osc_net
