@@ -160,3 +160,79 @@ Whole circuit
   buffer cell, the register's output resistance, which the ideal bridge source lacked; the
   three failing runs then passed the bias start (scratch runs to 3 us). In the next sign-off
   run one other mismatch sample (tt sample 3 of quad2m) still stopped there: open (pending).
+
+Amplitude-loop plant
+--------------------
+The oscillator with I_SETB held, measured by the ``plant`` bench (design review FC-1, RA-1;
+equations and figures in *The amplitude loop's plant*, doc/amplitude_loop.rst). Row
+``plant_pole_0p5mhz``: the envelope's own pole at 0.5 MHz at most +0.2e5 /s.
+
+- *The loop of jq_core could not be built in a bench without copying it.* Fix: the passive part
+  of the loop (R1, C1, C2, the R3 dividers, the kick switch and their wire loads) is a subckt of
+  its own, jq_osc_net, in spice/jq_core.spice; jq_core wires its two DCC-CFAs to it (same
+  instance names xa, xb, so probes into them keep their paths), and the plant bench wires the
+  same two cells to it. The product's circuit is unchanged.
+- *Kicked runs with I_SETB held gave no growth rate around 400 mV* (plant bench, tt, first
+  versions). The kick's release lost about half its amplitude within 0.2 us: while the kick
+  held N1 0.39 V above VCM, ZB of DCC-CFA B gave 0.84 uA against ZP's 8.3 uA (currents read
+  with 0 V sources in a scratch copy of the deck), so N1 sagged through R3 once released. The
+  cause is not found: one cell on the dcc bench's fixture gives 9.1 uA of ZB at 50 mV DC on Y,
+  with ZB anywhere from -0.4 to +0.45 V about VCM (scratch DC runs). And at 0.5 MHz the
+  envelope left 400 mV within about one period (pole +7e5 /s), while a growth rate from
+  whole-period means of ln E needs two. A PI loop on the envelope in place of the held current
+  then rang and settled to no better than 0.1 uA in 10 us. Fix: a proportional fixture
+  (I_SETB = I_C + 12 uA/V (AREF - E)), which makes the envelope steady whatever the plant's
+  pole; every steady state is a point of I_hold(A), and Kp = w0/I_A (an identity of the node
+  equations) needs no open run.
+- *At ff_hot the loop in the bench does not oscillate* (plant, ff_hot, 0.5 and 1 MHz; open).
+  Within 0.5 us of the kick's release N2 ran to about 0.47 V below VCM and N1 to -0.17 V, both
+  then railed (N1 -1.7 V, N2 +1.74 V about VCM) and the loop came to rest at a DC state near VCM,
+  with no swing (scratch copy of the 1 MHz deck with N1, N2 saved: /tmp runs a.sp, b.sp). The
+  same with the 300 mV kick of an earlier version, where the fixture also drove I_SETB to -8 uA
+  after the clip: the fixture's error is now limited to +-100 mV and I_SETB kept >= 0, which did
+  not change the start. Holding the IAO pins at 1.0 V instead of VCM changed nothing. The whole
+  circuit (sweep) oscillates at ff_hot at 0.5, 1 and 2 MHz, so the cause lies in what the bench
+  puts around the loop (I_SETB from the fixture at 7.0 to 7.6 uA where jq_vi presets about
+  9 uA, no detector on the outputs, VKICK from a fixture source), or in the start from a DC kick
+  that jq_core's start shares; not found. The plant's figures at ff_hot are missing.
+- *The X stage expands at the low tuning end: the envelope's own pole is +7e5 /s at 0.5 MHz*
+  (plant, tt; figures in doc/amplitude_loop.rst). Its large-signal R' falls with the amplitude:
+  one DCC-CFA on the dcc bench's fixture with a sine on Y (scratch runs, tt, R1 as in the core,
+  ISETX for R' = 7.37 kohm) gives a fundamental of Ix 2.2 % above the small-signal one at 25 mV
+  on Y (200 mV at the node), 9.8 % at 50 mV and 21 % at 75 mV, a slope of 44 % per volt of node
+  amplitude at 400 mV (Ix HD3 3.0 %); at the 1 MHz point 15 % per volt, at 2 MHz about 0. ZB
+  follows Ix (the gain cell's B stays within 0.2 %). The plant's pole is p = A g'/(R3 C) with g'
+  that slope (doc/amplitude_loop.rst): the row asks g' <= 1.3 % per volt, a thirtieth.
+- *Attempts on the X stage's operating point* (scratch describing-function runs as above, tt;
+  the W of M3, M4, M5, M8 and of the replica's M3R, M4R, M5R, M8R scaled by s, which raises
+  their inversion level at a given current; ISETX map slope a = 16/40 unless said). The slope
+  at 0.5 MHz and the cost at the 2 MHz point (one cell's supply current, 204 uA now):
+
+  ==========================================  ===========  ===============  ===========
+  X-stage devices                              g' at 0.5    R'(100 uA), tt   IDD at 2 MHz
+  ==========================================  ===========  ===============  ===========
+  as drawn (s = 1)                             44 %/V       1.25 kohm        204 uA
+  s = 1/2                                      22 %/V       1.57 kohm        263 uA
+  s = 0.35, a = 16/20 (MNSX 20 fingers)        12 %/V       1.45 kohm        330 uA
+  s = 1/4                                      5.6 %/V      2.09 kohm        (not run)
+  s = 1/4, a = 16/20                           5.6 %/V      1.81 kohm        (not run)
+  W/2, L x 2 (W/L / 4)                         5.0 %/V      2.12 kohm        (not run)
+  NMOS half only, s = 1/4                      23 %/V       1.56 kohm        (not run)
+  PMOS half only, s = 1/4                      27 %/V       1.54 kohm        (not run)
+  ==========================================  ===========  ===============  ===========
+
+  R'(100 uA) must stay <= 1.69 kohm at ss and 85 C (about 1.47 kohm at tt), and the two cells'
+  extra current at 2 MHz comes out of the power row's 1 mW of room (1.99 mW now). A linear
+  enough stage (g' near 1 %/V needs s near 1/6) would need I_Q near 100 uA at 2 MHz: out of
+  power and headroom. The gain cell cannot supply a cancelling compression by its sizes: its
+  compression sets in only near full modulation (B fell 3.5 % at m = 0.9 and not at all at
+  m = 0.6, scratch), a limiter in the loop's range, and any inversion-level mismatch that
+  compresses earlier moves the small-signal B (row dcc_b_accuracy).
+- *One of them in the loop: s = 1/3 (M5 4u, M3 8u, M8 4.8u, M4 9.6u, replica 2u/4u/2.4u/4.8u)
+  and MNSX 20 fingers* (plant bench, tt, build/signoff/plant_tt_v1, with the 300 mV kick of
+  that version of the bench): pole +1.68e5 /s at 0.5 MHz (dI_hold/dA -0.88 uA/V, I_hold
+  7.61 uA), -0.22e5 at 1 MHz, -1.9e5 at 2 MHz. Four times better, eight times short of the
+  row, at about +0.8 mW (2.8 of 3 mW, from the scratch IDD). Not kept: the schematic is
+  unchanged. Open: the fix needs a term that cancels the expansion, which the sizes cannot give
+  within the power row; doc/amplitude_loop.rst ("What would remove it") lists the candidates,
+  each a change of the DCC-CFA's topology for its redraw.
