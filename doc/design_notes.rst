@@ -186,15 +186,17 @@ equations and figures in *The amplitude loop's plant*, doc/amplitude_loop.rst). 
   equations) needs no open run.
 - *At ff_hot the loop in the bench does not oscillate* (plant, ff_hot, 0.5 and 1 MHz; open).
   Within 0.5 us of the kick's release N2 ran to about 0.47 V below VCM and N1 to -0.17 V, both
-  then railed (N1 -1.7 V, N2 +1.74 V about VCM) and the loop came to rest at a DC state near VCM,
-  with no swing (scratch copy of the 1 MHz deck with N1, N2 saved: /tmp runs a.sp, b.sp). The
-  same with the 300 mV kick of an earlier version, where the fixture also drove I_SETB to -8 uA
-  after the clip: the fixture's error is now limited to +-100 mV and I_SETB kept >= 0, which did
-  not change the start. Holding the IAO pins at 1.0 V instead of VCM changed nothing. The whole
-  circuit (sweep) oscillates at ff_hot at 0.5, 1 and 2 MHz, so the cause lies in what the bench
-  puts around the loop (I_SETB from the fixture at 7.0 to 7.6 uA where jq_vi presets about
-  9 uA, no detector on the outputs, VKICK from a fixture source), or in the start from a DC kick
-  that jq_core's start shares; not found. The plant's figures at ff_hot are missing.
+  then railed (N1 -1.7 V, N2 +1.74 V about VCM) and the loop came to rest at a DC state near
+  VCM with no swing (scratch copies of the 1 MHz deck with N1 and N2 saved). The same with the
+  300 mV kick of an earlier version, where the fixture also drove I_SETB to -8 uA after the
+  clip: the fixture's error is now limited to +-100 mV and I_SETB kept >= 0, which did not
+  change the start; neither did I_SETB held at 5 or at 9 uA with no fixture, nor the IAO pins
+  held at 1.0 V instead of VCM. The runaway does not depend on I_SETB, so it is not the
+  negative conductance: a DC current of about 5 uA into N2 right after the release would do it.
+  The whole circuit (sweep) oscillates at ff_hot at 0.5, 1 and 2 MHz, so the cause lies in what
+  the bench puts around the loop (no detector on the outputs, no jq_vi on the IAO pins, VKICK
+  from a fixture source) or in a state the DC kick leaves; not found. The plant's figures at
+  ff_hot are missing.
 - *The X stage expands at the low tuning end: the envelope's own pole is +7e5 /s at 0.5 MHz*
   (plant, tt; figures in doc/amplitude_loop.rst). Its large-signal R' falls with the amplitude:
   one DCC-CFA on the dcc bench's fixture with a sine on Y (scratch runs, tt, R1 as in the core,
