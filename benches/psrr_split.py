@@ -20,7 +20,7 @@ GROUPS = {
     "dcc": ["xa", "xb"],
     "vcm": ["xvcm"],
     "bias": ["xbias"],
-    "kick": ["xkick"],
+    "kick": ["xnet"],
     "agc": ["xpk", "xota", "xvi", "xcmp"],
     "ls": ["xlsu_osc", "xlsu_kick", "xlsu_agc", "xlsd_lo", "xlsd_hi"],
 }

@@ -14,6 +14,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import jqsim  # noqa: E402
 import measure as m  # noqa: E402
 import main as main_bench  # noqa: E402
+import plant  # noqa: E402
 import psrr  # noqa: E402
 import startup  # noqa: E402
 import stress  # noqa: E402
@@ -256,6 +257,53 @@ class Stress(unittest.TestCase):
             stress.read_raw(self.write_raw(["time", "a", "b"], data, npoints=9))
         with self.assertRaises(jqsim.SimError):
             stress.read_raw(self.write_raw(["time", "a", "b"], data, binary=False))
+
+
+class Plant(unittest.TestCase):
+    f = 0.5e6
+    t = np.arange(0, 20e-6, 5e-9)
+
+    def quad(self, a=0.4, f=None):
+        f = f or self.f
+        w = 2 * math.pi * f * self.t
+        return VCM + a * np.cos(w), VCM + a * np.sin(w), np.full(self.t.size, VCM)
+
+    def test_phase_rises_either_way(self):
+        vi, vq, vc = self.quad()
+        th = plant.phase(self.t, vi, vq, vc)
+        self.assertAlmostEqual(th[-1] / (2 * math.pi * self.f * self.t[-1]), 1.0, places=3)
+        # OUT_Q leading instead of lagging: the phase still rises
+        th2 = plant.phase(self.t, vi, 2 * VCM - vq, vc)
+        self.assertAlmostEqual(th2[-1], th[-1], delta=0.01)
+        self.assertTrue(np.all(np.diff(th2) >= 0))
+
+    def test_whole_period_mean_and_drift(self):
+        vi, vq, vc = self.quad()
+        th = plant.phase(self.t, vi, vq, vc)
+        # a ramp plus a ripple at f: whole periods cancel the ripple, the drift is the ramp's
+        x = 1.0 + 0.1 * np.sin(2 * math.pi * self.f * self.t) + 1e4 * self.t
+        mean, drift = plant.whole_period_mean(self.t, x, th, 18e-6, 4)
+        self.assertAlmostEqual(mean, 1.0 + 1e4 * 14e-6, delta=1e-4)
+        self.assertAlmostEqual(drift, 1e4 * 4e-6, delta=1e-4)
+
+    def test_whole_period_mean_too_short_fails(self):
+        vi, vq, vc = self.quad()
+        th = plant.phase(self.t, vi, vq, vc)
+        with self.assertRaises(plant.PlantError):
+            plant.whole_period_mean(self.t[:20], np.ones(20), th[:20], self.t[19], 2)
+
+    def test_hold_curve_known_slope_both_signs(self):
+        for slope in (-3.9e-6, 0.6e-6):
+            pts = [(a, 7.5e-6 + slope * (a - 0.4) + 2e-6 * (a - 0.4) ** 2) for a in (0.47, 0.33, 0.40)]
+            ih, dida = plant.hold_curve(pts)
+            self.assertAlmostEqual(ih * 1e6, 7.5, places=6)
+            self.assertAlmostEqual(dida * 1e6, slope * 1e6, places=6)
+
+    def test_hold_curve_not_bracketing_fails(self):
+        with self.assertRaises(plant.PlantError):
+            plant.hold_curve([(0.41, 7e-6), (0.45, 6.9e-6), (0.5, 6.8e-6)])
+        with self.assertRaises(plant.PlantError):
+            plant.hold_curve([(0.33, 7e-6), (0.34, 6.9e-6), (0.47, 6.8e-6)])
 
 
 if __name__ == "__main__":
