@@ -160,3 +160,41 @@ Whole circuit
   buffer cell, the register's output resistance, which the ideal bridge source lacked; the
   three failing runs then passed the bias start (scratch runs to 3 us). In the next sign-off
   run one other mismatch sample (tt sample 3 of quad2m) still stopped there: open (pending).
+
+Mismatch
+--------
+The block-level mismatch run (bench ``mism``, doc/mismatch.rst) and what it met.
+
+- *The first operating point of the mism deck took 35 s* (8625 iterations: gmin and source
+  stepping failed, then the transient operating point), and the next analysis of the same run,
+  with only an AC magnitude changed, hung in its own transient operating point for more than
+  10 minutes (scratch, tt). Cause: the three level shifters' latches in the deck, and every
+  ``ac`` solving its operating point from scratch again. Fix in the bench: the shifters' static
+  outputs as fixtures through 1 kohm (dynamic gmin stepping then converges in about 12 s), and a
+  first run whose node voltages become ``.nodeset`` lines of the main run (23 iterations, about
+  1.2 s, an operating point).
+- *``ac lin 2 1.9meg 2.1meg`` gave one point* (ngspice 45), and the bench indexed a scalar. Fix:
+  ``ac lin 3`` (1.9, 2.0, 2.1 MHz).
+- *The first ISETX step aimed at 1.23 MHz*: a straight line through Im(y_in) at two frequencies
+  is far off when the zero lies outside them. Fix: Im(y_in) = C (w0^2/w - w), the node's own
+  form, fitted through the two points, and two steps.
+- *The phase row was 'not measured'*: the sign-off's ``3sigma`` statistic judges mean - 3 sigma
+  and mean + 3 sigma, and a signed figure under a lone max read as meeting it by its sign. Fix:
+  both rows carry min and max (+-3 degrees, +-5 %), so the systematic mean is judged too.
+- *A scratch copy of jq_dcc_cfa with every proposed change at once left the bench's solve*
+  (y_in = 0 at 2.29 MHz and VC 0.63 V, outside its points): besides ratio-keeping changes, it
+  doubled L of the Ix/16 copies and of the replica's chain sources against their L = 0.5 and
+  2 um diodes, which changed the copies' ratios and so B. Fix: proposals keep each mirror's L
+  on both sides; where more area needs more current (the copies), the ratio and the bias it
+  feeds change together (doc/mismatch.rst, P3, P4).
+- *Predicted at tt, 100 samples (schematic): amplitude match -6.7 to 9.1 % and phase error
+  -5.3 to 1.3 degrees (mean +- 3 sigma), against +-5 % and +-3 degrees.* Cause, from the
+  bench's budget: B of the two halves differs by 16 % (1 sigma), which gives 1.1 degrees of
+  phase (92 % of its variance); the X-to-Z gain of ZN (A) against ZP (B) differs by 4.5 %, 2.3 %
+  of amplitude (76 %), and R_X by 2.5 %, 1.1 % (22 %). The pairs of jq_vi (0.48 %) and jq_bias
+  (0.60 %), R1 (0.52 %) and the cmim arrays are below 1 % of either variance. Inside jq_dcc_cfa
+  (scratch runs with the mismatch of one device group at a time): B from the gain cell's tail
+  and output mirrors (12.7 %), the replica and its I_A copies (9.2 %), and the Ix/16 copies into
+  the gain cell's diodes (8.7 %); the ZN gain from the ZN inverters NXI/PXI (4.2 %), whose
+  diodes run at 3 units of 16. Open: the sizes proposed in doc/mismatch.rst are for
+  jq_dcc_cfa, whose X stage is being redesigned; jq_bias and jq_vi need no change for it.
