@@ -67,8 +67,9 @@ the four (f, VC) points, and reads at the root:
 
 The rows ``mism_match_3sigma`` and ``mism_phase_3sigma`` take the sign-off's statistic
 ``3sigma`` over 50 samples: mean - 3 sigma and mean + 3 sigma, each held within +-5 % and
-+-3 degrees, so the systematic part (the mean) is inside the limit too. A sample costs about 22
-CPU seconds (12 of them the first operating point): 50 samples about 18 CPU minutes.
++-3 degrees, so the systematic part (the mean) is inside the limit too. A sample costs 17 CPU
+seconds alone on the machine (about 12 of them the first operating point) and about 25 s with
+the machine shared: 50 samples 15 to 20 CPU minutes.
 
 What the bench does not see: it is small-signal at the oscillation's operating point; the
 large-signal behaviour of the X stage and the detector, and the amplitude loop's own offset,
@@ -79,7 +80,7 @@ Results at tt (schematic, 100 samples)
 --------------------------------------
 
 Run: ``signoff sim signoff/juniper_quad.toml mism --corner tt --samples 100 -j 2`` (seeds 1 to
-100, the sign-off's own; about 22 CPU s a sample). Its table gives the rows' statistic; the
+100, the sign-off's own; 43 minutes on two processes with the machine shared). Its table gives the rows' statistic; the
 sigmas of the other figures are over the same 100 samples.
 
 .. list-table:: Predicted phase error and amplitude match at 2 MHz (mism, tt, 100 samples)
@@ -368,3 +369,62 @@ degrees and is already missed at ff_hot). Not checked.
 jq_bias and jq_vi need no change: the bias pair differs by 0.60 % (MM1, MM2 8u/8u at Vov 0.4 V)
 and the I_SETB pair by 0.48 % (MA0, MB2 56u/4u), 0.04 and 0.03 degrees of phase, under 1 % of
 the variance. jq_bias is left as it is.
+
+P1 with P2 (checked): scratch run, 30 samples, the same seeds as P1's run (the netlist's
+instances and their order unchanged, so each sample draws the same values and the two runs
+compare sample by sample): dB 10.6 % (12.9 with P1 alone), phase -3.57 .. 0.53 degrees (mean
+-1.52, sigma 0.68), match -5.30 .. 8.34 % (mean 1.52, sigma 2.27; dg_Z and dR_X unchanged,
+3.58 and 2.42 %). With no mismatch -1.58 degrees and 2.13 %, B 0.243; the ZB lags 4.2 and
+5.0 degrees (2.8 and 3.6 with P1 alone).
+
+.. list-table:: Predicted sigmas at 2 MHz, tt (mism bench; "checked" rows are scratch runs of the
+   bench on a copy of the netlist, "predicted" rows scale the groups by the kit's area law)
+   :header-rows: 1
+
+   * - Case
+     - dB
+     - dg_Z
+     - dR_X
+     - phase: mean, sigma, mean +- 3 sigma
+     - match: mean, sigma, mean +- 3 sigma
+   * - now (100 samples)
+     - 16.2 %
+     - 4.51 %
+     - 2.52 %
+     - -1.97, 1.10, -5.26 .. 1.32 deg
+     - 1.21, 2.63, -6.69 .. 9.11 %
+   * - P1, checked (30 samples)
+     - 12.9 %
+     - 3.60 %
+     - 2.44 %
+     - -1.50, 0.84, -4.03 .. 1.03 deg
+     - 1.54, 2.29, -5.34 .. 8.42 %
+   * - P1 + P2, checked (30 samples)
+     - 10.6 %
+     - 3.58 %
+     - 2.42 %
+     - -1.52, 0.68, -3.57 .. 0.53 deg
+     - 1.52, 2.27, -5.30 .. 8.34 %
+   * - P1 to P4, predicted
+     - 7.4 %
+     - 3.6 %
+     - 2.4 %
+     - about -1.5, 0.54, -3.1 .. 0.1 deg
+     - about 1.5, 2.2, -5.1 .. 8.1 %
+   * - P1 to P6, predicted
+     - 7.4 %
+     - 1.8 %
+     - 1.3 %
+     - about -1.5, 0.54, -3.1 .. 0.1 deg
+     - about 1.5, 1.13, -1.9 .. 4.9 %
+
+Neither row is met by the DCC-CFA's sizes alone. The phase row also needs the systematic term
+(mean about -1.5 degrees), most of it the VCMO return above; the match row needs the Z mirrors
+(P6) and R_X (P5) as well as P1, and P6 pays in X-to-Z lag. What is left for whoever owns the
+blocks: jq_dcc_cfa (P1 to P6, the X stage with its redesign), jq_vcm (VCMO's impedance at
+2 MHz, about 0.5 kohm). jq_bias and jq_vi are not the cause.
+
+Scratch runs named here (not committed; /tmp/h3): the groups ``g_gain``, ``g_repl``,
+``g_zbin``, ``g_zn``, ``g_isetx``, ``g_xcore``, ``g_buf`` (15 samples each), ``p1`` and ``p12``
+(30 samples each, seeds 1 to 30), each ``signoff sim signoff/juniper_quad.toml mism --corner tt
+--samples N -j 2`` in a copy of the worktree with the netlist changed.
