@@ -79,8 +79,9 @@ decks, other instance order), so the two agree in distribution, not sample by sa
 Results at tt (schematic, 100 samples)
 --------------------------------------
 
-Run: ``signoff sim signoff/juniper_quad.toml mism --corner tt --samples 100 -j 2`` (seeds 1 to
-100, the sign-off's own; 43 minutes on two processes with the machine shared). Its table gives the rows' statistic; the
+Run: ``signoff sim signoff/juniper_quad.toml mism --corner tt --samples 100 -j 2 --out
+/tmp/h3/run_s100`` (seeds 1 to 100, the sign-off's own; 30 minutes on two processes with the
+machine shared). Its table gives the rows' statistic; the
 sigmas of the other figures are over the same 100 samples.
 
 .. list-table:: Predicted phase error and amplitude match at 2 MHz (mism, tt, 100 samples)
