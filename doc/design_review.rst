@@ -217,16 +217,21 @@ in the README's table of results with the run that made it.
        unstable envelope pole of +3.4 to +4.9e5 /s, about the loop's proportional gain: the loop
        rings (150 to 870 mV).
      - blocks startup_0p5mhz, agc_stable, thd_0p5mhz, amp_flat
-     - Open in this issue: the plant bench (fixed I_SETB, envelope pole per frequency) and the
-       expansion's removal at its source (doc/amplitude_loop.rst; design notes).
+     - Measured: the plant bench holds I_SETB by a fixture and gives the holding current, its
+       slope and the envelope pole at 0.5, 1, 2 MHz: +7.2e5 /s at 0.5 MHz and +2.5e5 /s at 1 MHz
+       at tt (doc/amplitude_loop.rst). Sizes alone reach +1.7e5 /s at 0.8 mW more; the X stage's
+       topology change that removes the expansion is open.
      - plant (project row plant_pole_0p5mhz); startup, agc, sweep
-     - see signoff/pending
+     - plant: yes (unmet, listed)
    * - FC-2
      - The detector's VPK saturates near 0.57 V, so a 0.85 to 1.07 V overshoot reads as 0.54 V.
      - blocks startup, agc (large-signal recovery)
-     - jq_pkdet redrawn for a range to 1.0 V peak (design notes, jq_pkdet).
+     - A redesign with a range to 1.0 V, drawn with wires, met its block rows at three corners
+       but kicked back into the outputs in the whole circuit (THD 3.55 %, no READY at tt); the
+       first cut stays in the product, the redesign waits (design notes, jq_pkdet). The bench
+       now sweeps VPK against amplitude to 1.0 V.
      - pkdet (rows pkdet_range, pkdet_ratio_1v0_*)
-     - see signoff/pending
+     - pkdet: yes (1.0 V rows unmet, listed)
    * - FC-3
      - The start overshoots to 0.97 to 1.07 V and clips before AGC_RUN takes over.
      - blocks startup, main_every_corner
@@ -270,10 +275,13 @@ in the README's table of results with the run that made it.
    * - FC-8
      - Mismatch: 3.68 degrees and 6.39 % in two of ten samples; one sample stopped.
      - blocks phase_2mhz_mismatch, match_2mhz_mismatch
-     - A block-level mismatch run of one DCC-CFA's R', B and phase, and of jq_vi's and jq_bias's
-       paired outputs, with the predicted sigmas as rows (mism bench; doc/mismatch.rst).
-     - mism (project rows); quad2m's samples
-     - see signoff/pending
+     - The mism bench: both DCC-CFAs in their surroundings, operating points and AC only, one
+       sample a run, with each contributor's share: match -6.7 to +9.1 %, phase -5.3 to +1.3 deg
+       (mean +- 3 sigma, 100 samples at tt); B's spread between the halves (16 %) and the ZN
+       against ZP gain (4.5 %) dominate, and VCMO's 0.5 kohm at 2 MHz gives -3.1 deg of mean error.
+       Sizes proposed (doc/mismatch.rst), not yet in the cell.
+     - mism (rows mism_match_3sigma, mism_phase_3sigma); quad2m's samples
+     - mism: yes (unmet, listed)
    * - FC-9
      - Benches aimed at 0.5, 1, 2 MHz ran at 0.46, 0.966, 1.95 MHz; main corrected by hand.
      - risks model_frequency
@@ -300,7 +308,7 @@ in the README's table of results with the run that made it.
      - Only the expansion's removal, with a row on the pole (FC-1); agcblk to carry the measured
        plant per frequency and corner (open).
      - plant; agcblk
-     - plant: see pending; agcblk: not yet
+     - plant: yes (unmet); agcblk's plant: not yet
    * - RA-2
      - A closed-loop static amplitude-pushing row reads only the detector and AREF; 10 dB each
        on AM and FM still gives -39.8 dBc.
@@ -320,13 +328,14 @@ in the README's table of results with the run that made it.
      - R' alone cannot explain the worst phase sample; B, the excess phase and the paired
        currents must be sampled.
      - blocks phase_2mhz_mismatch
-     - As FC-8.
+     - As FC-8: B, the excess phases and the paired currents are sampled; the paired currents of
+       jq_vi and jq_bias contribute under 1 % of the phase variance.
      - mism
-     - see signoff/pending
+     - yes (unmet, listed)
    * - RA-5
      - The netlist repairs move the plant, holding current and frequency: they come first.
      - forces rework
      - Done first in this order: generators retired, junction areas, one R1 (netlists otherwise
-       unchanged), then the plant and the loop.
+       unchanged), then the plant and the mismatch runs; the loop's redesign follows them.
      - make netlist; dcc
      - yes
