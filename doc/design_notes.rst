@@ -121,8 +121,12 @@ bench figures are from benches/pkdet.sp.
   drives the detector from ideal sources through 1 kohm and does not show it: the new cell's
   comparators and clamps kick back into the outputs, whose source is the DCC-CFA's buffer. The
   first cut is back in the product; the redesign (drawn with wires) waits on a branch for a
-  bench that drives it from the buffers, and the rows pkdet_range and pkdet_ratio_1v0_* that
-  its bench added stay unmet with the first cut (signoff/pending).
+  bench that drives it from the buffers, and the rows pkdet_ratio_1v0_* that its bench added
+  stay unmet with the first cut (signoff/pending). Its last version (0.15 pF hold, branch h2)
+  let the ring die out by 70 us in main's run at tt (421/418 mV, THD 0.80 %), but the envelope
+  still drifted 1.84 % and READY was not high by 102 us: with the first cut's saturation gone, a
+  full overshoot reaches the OTA's boost (the helper's reading, not tested). The loop is to be
+  designed against the new detector's figures before it goes in.
 
 jq_agc_ota and jq_vi
 --------------------
