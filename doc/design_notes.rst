@@ -63,9 +63,10 @@ bench figures are from benches/pkdet.sp.
   +-45 degree window. Fix: RA 200 kohm (I_H 1.4 uA at 0.4 V, 3.4 uA at 1 V). Staircase matrix at
   0.4 V: 0.986 to 1.009 over the three corners and frequencies; 1.024 to 1.041 at 1.0 V.
 - *Attack 1.9 us at 0.5 MHz with C_H 1.18 pF* (pkdet bench, tt: tau_att_us_05), slower than the
-  loop's plan (a detector pole above 125 kHz, 1.3 us). Fix: C_H 0.60 pF (20u x 20u): 1.36 us at
-  tt, with VPK ripple 1.2 % (0.6 % before) and a decay of 0.41 V/us (0.30 before); the ratio rows
-  moved by under 0.1 % (scratch decks of the bench, tt and ss_cold).
+  loop's plan (a detector pole above 125 kHz, 1.3 us). Fix, first: C_H 0.60 pF (20u x 20u):
+  1.36 us at tt, with VPK ripple 1.2 % (0.6 % before) and a decay of 0.41 V/us (0.30 before); the
+  ratio rows moved by under 0.1 % (scratch decks of the bench, tt and ss_cold). Then 0.15 pF for
+  the loop (below).
 - *A follower saw 3.46 V from source to drain at ff_hot, and a comparator gate 3.46 V* (scratch
   deck, 1.0 V peak at 1 MHz: FO1 rises to VDDA - 0.14 V when OUT_I is high, drain at VSS; KB3's
   gate is FO1); DR-7 allows 3.3 V. Fix: clamps CO/CL 4u/1u with their gate at MO, one on each
@@ -73,45 +74,66 @@ bench figures are from benches/pkdet.sp.
   conduct only above the mean, where the lower comparators do not decide. The followers and
   clamps return through the NMOS diode MFD (FD 0.71 to 0.87 V): largest follower source-drain
   2.16 V at ff_hot, 1.78 V at ss_cold. VPK moved by under 0.05 %.
-- Open: the hold copy MH1 has its drain at HV (= VPK before RF): with no amplitude, before the
-  oscillation, it sees VDDA - 0.1 V from source to drain and VDDA from drain to bulk (3.5 and
-  3.6 V at ff_hot); the first cut had the same. So does MLF of the fast-mode bias, 3.57 V from
-  source to drain once MST has taken its current. A scratch scan of every device's terminal pairs
-  (ff_hot, 1 MHz, amplitude 0, 0.4 and 1.0 V) finds no other above 3.2 V. Not changed here; a
-  cascode with its own well would cure MH1 at the cost of one more bias.
+- *MH1 and MLF saw 3.5 and 3.57 V from source to drain at ff_hot* (scratch scan of every
+  device's terminal pairs, ff_hot, 1 MHz, amplitude 0, 0.4 and 1.0 V): MH1's drain is HV, near
+  0 V before the oscillation, and MLF's is NBF, pulled to 0 V once MST has taken its current; the
+  first cut had both. Fix: PMOS cascodes MHC and MLC, each in a well of its own, gate VBC =
+  VDDA - 2 Vsg (two PMOS diodes at 1 uA): no device of the cell above 3.2 V in the same scan.
+  VPK moved by 0.2 to 0.4 % (staircase, tt, ss_cold, ff_hot).
+- *The whole circuit stopped at the bias start with the clamps and FD* (main, tt: 'timestep too
+  small' at 2.37359 us, where every bias turns on); the same deck with the first cut ran its
+  102 us (main_tt met, 7 min 48 s), and so did its first 3 us with this cell before the clamps.
+  With the cascodes added the first 3 us of main's deck pass at tt, ss_cold and ff_hot (scratch
+  copies of the deck, with C_H 0.60 and again with 0.15 pF), and main at tt runs its 102 us.
+  The cause was not isolated: the start sits at the edge of what the solver
+  takes (see the amplitude loop's notes); FD, a diode node with no current until the bias
+  comes, is a candidate, not checked.
+- *The amplitude loop rang at 1 MHz, tt, with C_H 0.60 pF* (main, tt, 102 us: the envelope of
+  OUT_I swung between 0.18 and 0.67 V with a period of about 5 us to the end; THD 3.49 %, READY
+  never high; the same deck with the first cut's detector: osc_ok 1, THD 0.83 %, READY at the
+  end). The first cut's detector saturated near 0.57 V, which bounded the error that the OTA saw
+  after the start's overshoot; read in full, the overshoot drives the OTA's boost (9 times the
+  pair's gm beyond 100 mV of error) into a relay-like cycle, with the detector's attack as one
+  of its lags (cause as read from the runs). Fix, part: C_H 0.15 pF, the first cut's value
+  (attack 0.92 us at 0.5 MHz, tt; ripple 2.4 %, 3.4 % at ff_hot): the ring dies out by about
+  70 us (scratch copy of main's deck, tt, then main itself). With 1.18 pF the scratch copy
+  stopped with 'timestep too small' at 19.9 us, in the first overshoot.
+- *Open: main_tt is missed* (main, tt, with C_H 0.15 pF: amplitude 421 and 418 mV, THD 0.80 %,
+  but the envelope still drifts 1.84 % over the last 20 us and READY is not high at 102 us, so
+  osc_ok 0; the first cut reached READY at 99.2 us). The loop is to be designed with this
+  detector's gain, attack and decay (FC-1, FC-4).
 - Result: benches/pkdet.sp on the drawn schematic, `signoff sim` at each corner (rows
   pkdet_ratio_*, pkdet_range and pkdet_ratio_1v0_* met at all three):
 
   ======================================  ========  ========  ========
   figure                                  tt        ss_cold   ff_hot
   ======================================  ========  ========  ========
-  VPK/peak at 0.4 V, 0.5 / 1 / 2 MHz      1.007     1.010     1.004
-                                          1.006     1.008     1.004
-                                          1.001     1.003     0.999
-  VPK/peak at 1.0 V, 0.5 / 1 / 2 MHz      1.042     1.040     1.041
-                                          1.036     1.029     1.036
-                                          1.031     1.024     1.031
+  VPK/peak at 0.4 V, 0.5 / 1 / 2 MHz      1.002     1.006     0.998
+                                          1.002     1.006     0.998
+                                          1.001     1.006     0.996
+  VPK/peak at 1.0 V, 0.5 / 1 / 2 MHz      1.043     1.041     1.040
+                                          1.036     1.030     1.034
+                                          1.029     1.024     1.027
   range_mono (0.2 to 1.0 V, 3 freq.)      1         1         1
-  dVPK/dA at 0.4 V, 1 MHz (+10 % step)    1.045     1.050     1.031
-  attack tau, 0.5 / 1 / 2 MHz (us)        1.35      1.76      1.04
-                                          1.03      1.34      0.75
-                                          0.85      1.16      0.59
-  decay after 1.0 to 0.4 V, 0.5 / 1 /     0.41      0.30      0.53
-  2 MHz (V/us, 80 to 40 % of the drop)    0.47      0.32      0.70
-                                          0.49      0.32      0.81
-  ripple, worst of 3 freq. (%)            1.18      0.73      1.82
-  supply current, 1 MHz, less IDIS (uA)   29.5      28.0      32.3
+  dVPK/dA at 0.4 V, 1 MHz (+10 % step)    1.055     1.064     1.035
+  attack tau, 0.5 / 1 / 2 MHz (us)        0.92      1.29      0.64
+                                          0.82      1.13      0.55
+                                          0.75      1.06      0.49
+  decay after 1.0 to 0.4 V, 0.5 / 1 /     0.49      0.33      0.79
+  2 MHz (V/us, 80 to 40 % of the drop)    0.50      0.32      0.83
+                                          0.50      0.32      0.84
+  ripple, worst of 3 freq. (%)            2.39      1.64      3.36
+  supply current, 1 MHz, less IDIS (uA)   30.6      29.1      33.3
   ======================================  ========  ========  ========
 
   The staircase holds each level 5 to 12 us, four or more attack time constants, so its readings
-  sit up to 2 % below settled ones (ss_cold, 2 MHz, 0.4 V: 0.981 in the staircase, 1.000 in the
-  ratio run); 8 to 12 us after the drop to 0.4 V the reading is within 2 % of the one before
-  the staircase (recover_*: 1.000 to 1.020).
-  The cold-start figures of the bench: t_acq_us 6.8 (tt), 8.4 (ss_cold), 6.1 (ff_hot).
-  Crossings, run once outside CI (the same deck with a hand-made header): ff, 3.0 V, 85 C with
-  slow passives: VPK/peak 1.003, 1.002, 0.998 at 0.4 V and 1.036, 1.029, 1.025 at 1.0 V
-  (0.5, 1, 2 MHz), monotonic; ss, 3.6 V, -20 C with fast passives: 1.013, 1.012, 1.006 and
-  1.045, 1.039, 1.034, monotonic.
+  sit up to 2 % below settled ones (ss_cold, 2 MHz, 0.4 V, C_H 1.18 pF: 0.981 in the staircase,
+  1.000 in the ratio run); 8 to 12 us after the drop to 0.4 V the reading is within 2 % of the
+  0.4 V reading on the way up (recover_*: 1.000 to 1.020). The cold-start figures of the bench:
+  t_acq_us 6.6 (tt), 8.1 (ss_cold), 5.2 (ff_hot). Crossings, run once outside CI (the same deck
+  with a hand-made header, final cell): ff, 3.0 V, 85 C with slow passives: VPK/peak 0.998, 0.998,
+  0.998 at 0.4 V and 1.035, 1.029, 1.024 at 1.0 V (0.5, 1, 2 MHz), monotonic; ss, 3.6 V, -20 C
+  with fast passives: 1.009, 1.007, 1.004 and 1.047, 1.039, 1.032, monotonic.
 
 - *The redesigned detector (range to 1.0 V) broke the whole circuit at 1 MHz* (scratch runs of
   main's deck at tt, ISETX 11.22 uA, 102 us, the same run with each detector): with the new cell
