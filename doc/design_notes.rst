@@ -23,6 +23,9 @@ jq_pkdet
 Range to the clipping amplitude (design review FC-2)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
+This redesign is the cell jq_pkdet_r; the product's jq_pkdet is still the first cut (see the
+last item of the jq_pkdet notes below for why).
+
 The first cut read 1.07 to 0.70 of the peak from 0.2 to 0.8 V and stopped near 0.57 V of VPK. The
 redesign keeps the one hold for the four half-waves, the mean trackers and the IDIS-proportional
 discharge (DR-5). Runs named "staircase" are scratch decks (amplitude 0.2, 0.4, 0.6, 0.8, 1.0 V
