@@ -171,75 +171,16 @@ write {name}_state.raw
     return "\n".join(lines) + "\n"
 
 
-# ISETX (uA) that gives 0.5, 1 and 2 MHz at tt by the f0 formula (the first guesses of the search
-# below; other targets are interpolated between them in log-log) and the search's step factor
-GUESS_UA = {0.5e6: 2.9, 1.0e6: 10.5, 2.0e6: 42.0}
-STEP = 1.4
-MAX_EVALS = 8
-ISETX_RANGE_UA = (0.5, 150.0)
-
-
-def guess_ua(f_target):
-    """First ISETX guess (uA) for f_target, log-log between the GUESS_UA points (held at the ends)."""
-    fs = sorted(GUESS_UA)
-    if f_target <= fs[0]:
-        return GUESS_UA[fs[0]] * (f_target / fs[0]) ** 1.5
-    if f_target >= fs[-1]:
-        return GUESS_UA[fs[-1]] * (f_target / fs[-1]) ** 1.5
-    for a, b in zip(fs, fs[1:]):
-        if a <= f_target <= b:
-            x = math.log(f_target / a) / math.log(b / a)
-            return math.exp(math.log(GUESS_UA[a]) + x * math.log(GUESS_UA[b] / GUESS_UA[a]))
-    raise SimError(f"no guess for {f_target} Hz")
-
-
-def _search_block(j, f_target):
-    """ngspice control lines: from the guess, step ISETX by STEP towards f_target until two
-    evaluations bracket it (at most MAX_EVALS). Each evaluation prints ua_J_N, rp_J_N, cn_J_N.
-    Comparisons are written lt, gt, le: in ngspice's control language < and > redirect."""
-    lo, hi = ISETX_RANGE_UA
-    out = ["setplot const", f"let ua = {guess_ua(f_target):.6g}", f"let ft = {f_target:.6g}",
-           "let dir = 0", "let fp = 0", "let done = 0"]
-    for n in range(MAX_EVALS):
-        out += [
-            "if done = 0",
-            "  let isv = ua * 1e-6",
-            "  alter ix dc = $&isv",
-            "  alter vy acmag = 1", "  alter vn acmag = 0",
-            "  ac lin 1 10k 10k",
-            "  let rpv = abs(real(1 / i(vx)))",
-            "  set rps = \"$&rpv\"",
-            "  alter vy acmag = 0", "  alter vn acmag = 1",
-            "  ac lin 1 1meg 1meg",
-            "  let cnv = imag(-i(vn)) / (2 * pi * 1e6)",
-            "  set cns = \"$&cnv\"",
-            "  setplot const",
-            f"  let rp_{j}_{n} = $rps",
-            f"  let cn_{j}_{n} = $cns",
-            f"  let ua_{j}_{n} = ua",
-            f"  print ua_{j}_{n} rp_{j}_{n} cn_{j}_{n}",
-            f"  let fv = 1 / (2 * pi * {K} * cn_{j}_{n} * rp_{j}_{n})",
-            "  if dir = 0",
-            "    let dir = (fv lt ft) * 2 - 1",
-            "  else",
-            "    if (fv - ft) * (fp - ft) le 0",
-            "      let done = 1",
-            "    end",
-            "  end",
-            "  let fp = fv",
-            f"  let ua = (dir gt 0) * ua * {STEP} + (dir lt 0) * ua / {STEP}",
-            f"  if (ua lt {lo}) | (ua gt {hi})",
-            "    let done = 2",
-            "  end",
-            "end",
-        ]
-    return out
+# ISETX points of the tuning table (uA), about log-spaced over the stated range, solved in rising
+# order (each an operating point and two AC runs). A search that stepped ISETX from a guess
+# towards each target, with fewer points, failed its operating point at ff_hot at points the
+# rising table passes (design notes): the table stays whole.
+TABLE_UA = [1, 2, 3, 5, 10, 20, 50, 100]
 
 
 def tuning_table(targets):
-    """A table of only the points that the targets need: R' (ohm) and the node capacitance C_N (F)
-    of one DCC-CFA at ISETX values found by stepping from a guess until two points bracket each
-    target frequency by the f0 formula. Returns (isetx_ua, rp, cn), sorted by ISETX.
+    """R' (ohm) and the node capacitance C_N (F) of one DCC-CFA at each ISETX of TABLE_UA, checked
+    to hold every target frequency by the f0 formula. Returns (isetx_ua, rp, cn).
     R' = 1 / (AC current out of X per volt on Y); C_N = Im(Y)/w of node N (its eight cmim units,
     R3 divider, kick switch (off), wire load, and the cell's ZN, ZB and W pins), at 1 MHz."""
     if not targets:
@@ -289,33 +230,33 @@ cw nn 0 60f
     # a 1e12 ohm shunt from every node to ground (1 pA/V) and no plain Newton start: at ff_hot
     # the operating points from the nodesets otherwise failed ('Transient op failed') or took
     # minutes each through failed gmin stepping (design notes)
-    lines = [deck_head("trim: R' and node capacitance of one DCC-CFA, ISETX searched per target", klu=False),
+    lines = [deck_head("trim: R' and node capacitance of one DCC-CFA against ISETX", klu=False),
              dc, sets, ".options rshunt=1e12 noopiter"]
     ctl = [".control", "set num_threads=1", "op"]
-    for j, f in enumerate(targets):
-        ctl += _search_block(j, f)
+    for j, ua in enumerate(TABLE_UA):
+        ctl += [
+            f"alter ix dc = {ua}u",
+            "alter vy acmag = 1", "alter vn acmag = 0",
+            "ac lin 1 10k 10k",
+            f"let rp_{j} = real(1 / i(vx))",
+            f"print rp_{j}",
+            "alter vy acmag = 0", "alter vn acmag = 1",
+            "ac lin 1 1meg 1meg",
+            f"let cn_{j} = imag(-i(vn)) / (2 * pi * 1e6)",
+            f"print cn_{j}",
+        ]
     ctl += [".endc", ".end"]
     log = run("trim", "\n".join(lines + ctl))
-    points = {}
-    for j, f in enumerate(targets):
-        ua = {int(n): float(x) for n, x in re.findall(rf"^\s*ua_{j}_(\d+)\s*=\s*([-+0-9.eE]+)", log, re.M)}
-        if len(ua) < 2:
-            raise SimError(f"the ISETX search for {f / 1e6:g} MHz printed {len(ua)} points, want 2 or more")
-        v = values(log, [f"{q}_{j}_{n}" for n in sorted(ua) for q in ("rp", "cn")])
-        last = [max(ua) - 1, max(ua)]
-        fl = [f0_of(v[f"rp_{j}_{n}"], v[f"cn_{j}_{n}"]) for n in last]
-        if (fl[0] - f) * (fl[1] - f) > 0:
-            raise SimError(f"no ISETX in {ISETX_RANGE_UA} uA brackets {f / 1e6:g} MHz: "
-                           f"{[round(x / 1e6, 4) for x in fl]} MHz at the last two points")
-        for n in ua:
-            points[round(ua[n], 9)] = (v[f"rp_{j}_{n}"], v[f"cn_{j}_{n}"])
-    table_ua = sorted(points)
-    rp = [points[u][0] for u in table_ua]
-    cn = [points[u][1] for u in table_ua]
+    v = values(log, [f"rp_{j}" for j in range(len(TABLE_UA))] + [f"cn_{j}" for j in range(len(TABLE_UA))])
+    rp = [abs(v[f"rp_{j}"]) for j in range(len(TABLE_UA))]
+    cn = [v[f"cn_{j}"] for j in range(len(TABLE_UA))]
     for j in range(1, len(rp)):
         if not rp[j] < rp[j - 1]:
-            raise SimError(f"R' does not fall with ISETX at {table_ua[j]} uA: {rp}")
-    return table_ua, rp, cn
+            raise SimError(f"R' does not fall with ISETX at {TABLE_UA[j]} uA: {rp}")
+    table = (list(map(float, TABLE_UA)), rp, cn)
+    for f in targets:
+        isetx_for(f, table)  # raises when a target lies outside the table
+    return table
 
 
 def f0_of(rp, cn):

@@ -306,9 +306,20 @@ Cost of the runs (design review FC-6, RA-3)
   points ngspice at it.
 - *The tuning table cost a minute at tt and about four at ff_hot in every bench run* (eight
   ISETX points, each two AC runs whose operating points start with gmin stepping, noopiter).
-  Fix: the table holds only the points a bench needs: from a first guess ISETX steps by 1.4
-  towards each target until two points bracket it (two or three points a target): 76 s for
-  the three targets of sweep at tt against 106 s for the eight points (scratch runs).
+  Tried: a table of only the points a bench needs, stepping ISETX by 1.4 from a guess towards
+  each target until two points bracket it: 76 s for sweep's three targets at tt against 106 s
+  (scratch runs), and it passed at tt in every bench. In the sign-off run on a clean clone
+  (commit 00aaa98) its operating points failed at ff_hot in sweep and startup (at 4.06 uA on the
+  way to 0.5 MHz: gmin and source stepping, then 'Transient op failed'), where the rising
+  eight-point table had passed in every earlier sign-off run. Back to the whole table; its cost
+  stays until an operating point that converges at once is found (RA-3).
+- *The whole table failed at ff_hot too, with R1 at the DCC-CFA's unit* (2u x 1.66u in place of
+  4u x 3.58u, the review's one R1): the last point (100 uA) read a negative R' of mega-ohms and
+  the next operating points failed (sweep at ff_hot, main's tree). The same deck passed every
+  point with the old R1, and also with the old fixed junction areas (scratch runs at ff_hot):
+  the table's operating points sit at the solver's edge there, and a small change flips them.
+  Fix for now: one R1 at 4u x 3.58u, the size that every earlier sign-off run used, in the core
+  and the dcc bench alike; an operating point that does not sit at the edge is open (RA-3).
 - *Runs stop at random points with 'timestep too small'.* Two scratch runs of the whole circuit
   at tt (1 MHz, 102 us, ISETX typed as 11.2217 uA) stopped at 19.6 us, with trap and a 10 ns step
   and with gear and 5 ns alike, and with the old detector as with the new, where main's run at

@@ -257,11 +257,11 @@ in the README's table of results with the run that made it.
      - 23,867 time points at the 5 ns gear limit; the tuning table in every run; CI 532 CPU
        minutes.
      - blocks landing once the extracted core, model and flow are added
-     - Trap with a 10 ns step; one thread per ngspice run (the command benches had two); the
-       tuning table holds only the points a bench needs; .ci/run prints its wall and CPU time
-       and each command bench its cpu_s; make integ-check compares trap and gear at 5 ns with
-       gear at 2.5 ns on every bench (not yet recorded). Shorter runs wait for the settled loop
-       (FC-4).
+     - Trap with a 10 ns step; one thread per ngspice run (the command benches had two);
+       .ci/run prints its wall and CPU time and each command bench its cpu_s; make integ-check
+       compares trap and gear at 5 ns with gear at 2.5 ns on every bench (not yet recorded). A
+       tuning table of only the points needed failed its operating points at ff_hot and was
+       taken back. Shorter runs wait for the settled loop (FC-4).
      - CI's printed times
      - yes
    * - FC-7
@@ -295,7 +295,7 @@ in the README's table of results with the run that made it.
        miss the worst-picks; the Makefile keeps failed netlists; fixed junction areas.
      - forces rework
      - Generators retired (the .sch are the sources); junction areas from the kit's own formula
-       of w and ng; one R1 (jq_core's parameters, the DCC-CFA's unit); dcc takes the largest
+       of w and ng; one R1 (jq_core's parameters, 4u x 3.58u, which dcc includes); dcc takes the largest
        magnitude and stops without a crossing; tests of every worst-pick in both orders; the
        Makefile deletes failed targets and checks PDK_ROOT, make test needs no kit. The cells
        redesigned here are to be redrawn with wires; the DCC-CFA's in the layout issue.
@@ -321,9 +321,10 @@ in the README's table of results with the run that made it.
      - The benches averaged 5.4 CPU s per simulated us and every run recomputed the 8-point
        table (40 to 55 CPU minutes).
      - blocks landing on a 2-core CI
-     - As FC-6; the table holds only the points needed.
+     - As FC-6; the tuning table's cost is still in every bench run (a table of fewer points
+       failed at ff_hot).
      - CI's printed times
-     - yes
+     - partly (listed)
    * - RA-4
      - R' alone cannot explain the worst phase sample; B, the excess phase and the paired
        currents must be sampled.

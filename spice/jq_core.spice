@@ -16,10 +16,10 @@
 * R3 = 8 equal rppd units of 5.875 kohm: R3a = (k-1) units, R3b = 1 unit (R3a:R3b = (k-1):1, DR-10).
 * 1u x 22.46u: 260 ohm/sq x 22.46/1.006 + 70 ohm/um of width (heads) = 5.875 kohm.
 .param jq_r3u_w = 1u jq_r3u_l = 22.46u
-* R1 = 250 ohm rppd, 2u x 1.66u (<= 250 ohm, so that R_X carries the tuning: plan 5.1): the same
-* unit as the DCC-CFA's replica R1 (four in series) and V_R string, so that R' and R'_rep track. The
-* one R1 of the project: benches/dcc.sp includes this file for it.
-.param jq_r1_w = 2u jq_r1_l = 1.66u
+* R1 = 250 ohm rppd, 4u x 3.58u (<= 250 ohm, so that R_X carries the tuning: plan 5.1). The one R1
+* of the project: benches/dcc.sp includes this file for it. (The DCC-CFA's own 2u x 1.66u unit was
+* tried here: the tuning table's operating points then failed at ff_hot, design notes.)
+.param jq_r1_w = 4u jq_r1_l = 3.58u
 * C1, C2 = 8 cmim units of 20.4u x 20.4u, 0.627 pF each: 5.0 pF.
 .param jq_cu_w = 20.4u jq_cu_l = 20.4u
 

@@ -161,7 +161,7 @@ class IsetxFor(unittest.TestCase):
             self.assertAlmostEqual(jqsim.isetx_for(target, table) * 1e6 / want_ua, 1.0, places=6)
 
     def test_two_points_either_side(self):
-        # the search's table holds two points that bracket the target, below or above the guess
+        # any two points that bracket the target, whichever side it lies nearer
         ua, rp, cn = self.table()
         for pair in ((3, 4), (4, 5)):
             sub = [ua[i] for i in pair], [rp[i] for i in pair], [cn[i] for i in pair]
@@ -190,10 +190,6 @@ class IsetxFor(unittest.TestCase):
         with self.assertRaises(jqsim.SimError):
             jqsim.isetx_for(1e6, (ua, rp[:-1], cn))
 
-    def test_guess(self):
-        self.assertAlmostEqual(jqsim.guess_ua(1e6), jqsim.GUESS_UA[1e6])
-        self.assertTrue(jqsim.GUESS_UA[0.5e6] < jqsim.guess_ua(0.7e6) < jqsim.GUESS_UA[1e6])
-        self.assertTrue(jqsim.guess_ua(2.5e6) > jqsim.GUESS_UA[2e6])
 
 class Stress(unittest.TestCase):
     LISTING = "\n".join(

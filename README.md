@@ -32,51 +32,59 @@ jq_agc_ota) and cmim capacitors.
 
 ## Results
 
-Run: `signoff run signoff/juniper_quad.toml` from `.ci/run` on a clean clone with an empty HOME,
-2026-12-24 (the last run before this table): every block as its schematic netlist (no block is
-drawn yet), the logic as RTL under d_cosim. Verdict **SIGNOFF FAIL** before the open items went
-into signoff/pending (16 of 47 rows met); with them listed, the expected verdict is SIGNOFF OPEN.
-Nothing here is signed off. Worst corner in brackets where a row is judged at all three.
+Run: `signoff run signoff/juniper_quad.toml` from `.ci/run` on a clean clone of commit 00aaa98
+with an empty HOME, 2026-12-24: every block as its schematic netlist (no block is drawn yet), the
+logic as RTL under d_cosim. Verdict **SIGNOFF FAIL**: 16 of 55 rows met; every row that failed
+is in signoff/pending but amp_match, which that run could not measure at ff_hot (the tuning
+table's operating point failed there; fixed after it, design notes), so the expected verdict of
+the commit that carries this table is SIGNOFF OPEN. Nothing here is signed off. CI took 2761 s
+of wall time and 341 CPU minutes on 8 cores. After that run R1 went back to 4u x 3.58u and the
+tuning table to its eight points (both for the operating points at ff_hot); the figures of
+the tt and ss_cold runs below come from 00aaa98.
 
 | Row (specification) | Limit | tt | ss_cold | ff_hot | Met |
 |---|---|---|---|---|---|
-| main_tt: steady quadrature at 1 MHz | osc_ok = 1 | 1 (0.996 MHz, 421/418 mV, 0.55 deg, THD 0.83 %, READY) | | | yes |
-| main_every_corner | osc_ok = 1 | 1 | no value: the kick decays, start after the time-out | 1 (0.963 MHz, 398/394 mV) | no |
-| tune_low (ISETX 1 uA) / tune_high (100 uA) | <= 0.5 / >= 2 MHz | no value: no settled oscillation at 1 uA in 100 us | same | same | no |
-| phase_2mhz | <= 3 deg | 1.46 | 1.25 | 1.66 | yes |
-| phase / match at 2 MHz, 10 mismatch samples | <= 3 deg / <= 5 % | 0.14 to 3.68 deg, 1.1 to 6.4 %; one sample stopped at the bias start | | | no |
-| amp_i, amp_q (0.5, 1, 2 MHz) | 340 to 460 mV | 412/411, 418/415, 423/414 | 370/358, 602/602, 408/404 | 359/357, 397/393, 403/394 | no (ss_cold 1 MHz) |
-| amp_flat | <= 10 % | 2.6 | 53.8 | 11.6 | no |
-| amp_match | <= 5 % | 1.97 | 3.40 | 2.37 | yes |
-| thd 0.5 / 1 / 2 MHz | <= 2 % | 3.82 / 0.82 / 1.78 | 3.01 / 13.2 / 4.10 | 1.67 / 0.70 / 1.70 | no |
-| thd_stretch (stretch) | <= 1 % | 3.82 | | | no |
-| supply_sideband (1 MHz, 20 mV at 100 kHz) | <= -40 dBc | -29.8 | -24.2 | -25.6 | no |
-| startup_0p5mhz | <= 100 us | no value: the loop rings at 0.5 MHz | no value | 121 | no |
-| agc_stable (+10 % AREF step) | <= 25 % | 427 (0.5 MHz), 71 (2 MHz) | 19.5, then no value | 207, 38 | no |
+| main_tt: steady quadrature at 1 MHz | osc_ok = 1 | 1 (0.959 MHz for 1 MHz, 421/417 mV, 0.53 deg, THD 0.81 %, READY at 98 us) | | | yes |
+| main_every_corner | osc_ok = 1 | 1 | no value: OUT_I and OUT_Q at 0.962 and 0.948 MHz in the last 20 us (not settled) | 1 (0.954 MHz, 398/394 mV, THD 0.71 %) | no |
+| tune_low / tune_high (ISETX 1 / 100 uA, -20 and 85 C) | <= 0.5 / >= 2 MHz | no value at either end of temperature: no settled oscillation at 1 uA in 100 us | same | same | no |
+| phase_2mhz | <= 3 deg | 1.46 | 1.25 | 1.65 | yes |
+| phase / match at 2 MHz, 10 mismatch samples | <= 3 deg / <= 5 % | one sample stopped (timestep too small); see signoff/pending | | | no |
+| amp_i, amp_q (0.5, 1, 2 MHz) | 340 to 460 mV | 409/404, 418/415, 422/414 | 293/288, 601/601, 409/404 | no value (see above) | no |
+| amp_flat | <= 10 % | 3.2 | 72.7 | no value | no |
+| amp_match | <= 5 % | 1.95 | 1.86 | no value (2.35 at 2 MHz in quad2m) | yes at tt, ss_cold |
+| thd 0.5 / 1 / 2 MHz | <= 2 % | 3.35 / 0.82 / 1.73 | 3.50 / 13.1 / 4.11 | no value | no |
+| thd_stretch (stretch) | <= 1 % | 3.35 | | | no |
+| supply_sideband (1 MHz, 20 mV at 100 kHz) | <= -40 dBc | -29.8 | -24.2 | -25.5 | no |
+| startup_0p5mhz | <= 100 us | no value: the loop rings at 0.5 MHz | no value | no value | no |
+| agc_stable (+10 % AREF step) | <= 25 % | 329 (0.5 MHz), 73 (2 MHz) | 21.3, then no value | no value | no |
 | feedback_stable (VCM, VCMO buffers) | >= 45 deg | 61.6 | 65.7 | 58.3 | yes |
-| power_tt (2 MHz) | <= 3 mW | 1.99 | | | yes |
+| power_tt (2 MHz) | <= 3 mW | 1.98 | | | yes |
 | model, ctrl, flow rows | | not built | | | no |
 
-Project rows (block benches, same run): DCC-CFA R' at 1, 10, 100 uA, HD3 at 0.5 and 2 MHz and
-the X stage's saturation margins are met at every corner; its X-to-Z phase at 2 MHz (0.79 deg at
-tt, 3.05 at ff_hot against 1.5) and B accuracy (3.6 % at tt, 7.8 % at ff_hot against 5) are not.
-The detector's mean/peak is 0.984 to 1.029 (two ff_hot points over 1.02). The comparator's
-thresholds are 0.899 and 1.099 of AREF, the level shifters' largest device voltage 3.25 V. The
-amplitude loop's phase margin with its linear stand-in is 42.1 deg at tt (39.5 to 44.5 over the
-corners, against 45). The start at 0.5 MHz with CLK at 5 MHz gives no settled envelope; with CLK
-at 20 MHz it takes 121 us and READY does not come.
+Project rows, same run: DCC-CFA R' at 1, 10, 100 uA, HD3 and saturation margins met at every
+corner; X-to-Z phase (3.05 deg at ff_hot against 1.5) and B accuracy (7.8 % at ff_hot against 5)
+not. Detector mean/peak at 0.4 V 0.984 to 1.029 (two ff_hot points over 1.02); at 1.0 V peak
+0.52 to 0.62 (the first cut saturates; the rows added for the range are unmet). Comparator
+thresholds 0.899 and 1.099 of AREF; level shifters' largest device voltage 3.25 V; the planted
+circuit fault (ls_stop_diode_gate) caught. Device voltages over power-up and start (stress):
+3.40 V at tt, 3.05 at ss_cold, 3.76 at ff_hot against 3.3, at the bias start. The amplitude
+loop's plant (plant, I_SETB held): envelope pole +7.2e5 /s at 0.5 MHz, +2.4e5 at 1 MHz and
+-1.2e5 at 2 MHz at tt (+6.8e5, +2.7e5, -1.5e5 at ss_cold) against +2e4 at 0.5 MHz; holding
+current 7.55, 6.97, 5.92 uA at tt. Block mismatch (mism, 30 samples at tt): match -6.9 to +9.0 %
+and phase -4.3 to +0.6 deg (mean +- 3 sigma) against +-5 % and +-3 deg. The linear stand-in of the
+amplitude loop gives 39.5 to 44.5 deg against 45.
 
-What stands: the whole circuit oscillates in quadrature from EN through the logic at every corner
-at 0.5, 1 and 2 MHz (sweep), and main's steady state with READY holds at 1 MHz at tt and ff_hot. What does not: the
-amplitude loop rings at 0.5 MHz, the preset lies below the holding current at the low-frequency
-and cold ends, and the supply tone shows through the amplitude loop (signoff/pending gives each
-item's reason; doc/design_notes.rst the failures and what was tried).
+What stands: the whole circuit oscillates in quadrature from EN through the logic at every
+corner, with main met at tt and ff_hot. What does not: the core's expansion makes the envelope
+unstable on its own at 0.5 and 1 MHz (plant), the amplitude loop rings there, VCM's divider of
+VDDA lets the supply tone in (doc/supply_split.rst), and the halves' B and ZN/ZP gains are not
+matched well enough (doc/mismatch.rst). signoff/pending gives each open item's reason;
+doc/design_notes.rst the failures and what was tried.
 
-CPU: the whole circuit takes about 3.0 CPU seconds per simulated microsecond at tt, 1 MHz (main,
-302 s for 102 us, one thread). The sign-off run took 4662 s of wall time on 8 cores (532 CPU
-minutes); per bench, summed over its runs: quad2m 8230 s (13 runs), sweep 5384 s, agc 4960 s,
-psrr 3964 s, tune 3055 s, startup 2582 s, main 1553 s, startup_20 909 s, startup_5 851 s, the
-block benches 1123 s together.
+CPU (the same run, from each command bench's cpu_s): sweep 1159 s at tt, agc 1089, psrr 636 to
+728, quad2m 296 to 426 a run (13 runs), plant 364 to 407, main 291 to 331, stress 170 to 228,
+loops 68 to 74; the total of 341 CPU minutes is over the 130 set for the schematic's benches
+(signoff/pending: ci_cpu_budget).
 
 ## Set-up
 
