@@ -32,47 +32,44 @@ jq_agc_ota) and cmim capacitors.
 
 ## Results
 
-Run: `signoff run signoff/juniper_quad.toml` from `.ci/run` on a clean clone of commit 00aaa98
+Run: `signoff run signoff/juniper_quad.toml` from `.ci/run` on a clean clone of commit e5659b8
 with an empty HOME, 2026-12-24: every block as its schematic netlist (no block is drawn yet), the
-logic as RTL under d_cosim. Verdict **SIGNOFF FAIL**: 16 of 55 rows met; every row that failed
-is in signoff/pending but amp_match, which that run could not measure at ff_hot (the tuning
-table's operating point failed there; fixed after it, design notes), so the expected verdict of
-the commit that carries this table is SIGNOFF OPEN. Nothing here is signed off. CI took 2761 s
-of wall time and 341 CPU minutes on 8 cores. After that run R1 went back to 4u x 3.58u and the
-tuning table to its eight points (both for the operating points at ff_hot); the figures of
-the tt and ss_cold runs below come from 00aaa98.
+logic as RTL under d_cosim. Verdict **SIGNOFF FAIL**: 16 of 55 rows met. Every row that failed is
+in signoff/pending but amp_match, which that run could not read at ss_cold (its 0.5 MHz point had
+not settled) and which the pending list now holds too; the expected verdict of the commit that
+carries this table is SIGNOFF OPEN. Nothing here is signed off. CI took 3223 s of wall time and
+416 CPU minutes on 8 cores. Worst corner in brackets where a row is judged at all three.
 
 | Row (specification) | Limit | tt | ss_cold | ff_hot | Met |
 |---|---|---|---|---|---|
-| main_tt: steady quadrature at 1 MHz | osc_ok = 1 | 1 (0.959 MHz for 1 MHz, 421/417 mV, 0.53 deg, THD 0.81 %, READY at 98 us) | | | yes |
-| main_every_corner | osc_ok = 1 | 1 | no value: OUT_I and OUT_Q at 0.962 and 0.948 MHz in the last 20 us (not settled) | 1 (0.954 MHz, 398/394 mV, THD 0.71 %) | no |
+| main_tt: steady quadrature at 1 MHz | osc_ok = 1 | 1 (0.959 MHz for 1 MHz, 0.53 deg, match 0.83 %, THD 0.81 %, READY) | | | yes |
+| main_every_corner | osc_ok = 1 | 1 | no value: OUT_I and OUT_Q at different frequencies in the last 20 us (not settled) | 1 (0.955 MHz, THD 0.70 %) | no |
 | tune_low / tune_high (ISETX 1 / 100 uA, -20 and 85 C) | <= 0.5 / >= 2 MHz | no value at either end of temperature: no settled oscillation at 1 uA in 100 us | same | same | no |
-| phase_2mhz | <= 3 deg | 1.46 | 1.25 | 1.65 | yes |
-| phase / match at 2 MHz, 10 mismatch samples | <= 3 deg / <= 5 % | one sample stopped (timestep too small); see signoff/pending | | | no |
-| amp_i, amp_q (0.5, 1, 2 MHz) | 340 to 460 mV | 409/404, 418/415, 422/414 | 293/288, 601/601, 409/404 | no value (see above) | no |
-| amp_flat | <= 10 % | 3.2 | 72.7 | no value | no |
-| amp_match | <= 5 % | 1.95 | 1.86 | no value (2.35 at 2 MHz in quad2m) | yes at tt, ss_cold |
-| thd 0.5 / 1 / 2 MHz | <= 2 % | 3.35 / 0.82 / 1.73 | 3.50 / 13.1 / 4.11 | no value | no |
-| thd_stretch (stretch) | <= 1 % | 3.35 | | | no |
-| supply_sideband (1 MHz, 20 mV at 100 kHz) | <= -40 dBc | -29.8 | -24.2 | -25.5 | no |
+| phase_2mhz | <= 3 deg | 1.47 | 1.25 | 1.66 | yes |
+| phase / match at 2 MHz, 10 mismatch samples | <= 3 deg / <= 5 % | two samples stopped (timestep too small); see signoff/pending | | | no |
+| amp_i, amp_q (0.5, 1, 2 MHz) | 340 to 460 mV | 435/431, 418/415, 422/414 | no value (0.5 MHz not settled) | 392/390, 397/393, 403/394 | no |
+| amp_flat | <= 10 % | 4.0 | no value | 2.9 | no |
+| amp_match | <= 5 % | 1.96 | no value | 2.36 | no |
+| thd 0.5 / 1 / 2 MHz | <= 2 % | 4.07 / 0.82 / 1.76 | no value | 2.14 / 0.70 / 1.69 | no |
+| thd_stretch (stretch) | <= 1 % | 4.07 | | | no |
+| supply_sideband (1 MHz, 20 mV at 100 kHz) | <= -40 dBc | -29.8 | -24.2 | -25.6 | no |
 | startup_0p5mhz | <= 100 us | no value: the loop rings at 0.5 MHz | no value | no value | no |
-| agc_stable (+10 % AREF step) | <= 25 % | 329 (0.5 MHz), 73 (2 MHz) | 21.3, then no value | no value | no |
+| agc_stable (+10 % AREF step) | <= 25 % | 470 (0.5 MHz), 71 (2 MHz) | 68, then no value | 673, 38 | no |
 | feedback_stable (VCM, VCMO buffers) | >= 45 deg | 61.6 | 65.7 | 58.3 | yes |
-| power_tt (2 MHz) | <= 3 mW | 1.98 | | | yes |
+| power_tt (2 MHz) | <= 3 mW | 1.99 | | | yes |
 | model, ctrl, flow rows | | not built | | | no |
 
 Project rows, same run: DCC-CFA R' at 1, 10, 100 uA, HD3 and saturation margins met at every
 corner; X-to-Z phase (3.05 deg at ff_hot against 1.5) and B accuracy (7.8 % at ff_hot against 5)
 not. Detector mean/peak at 0.4 V 0.984 to 1.029 (two ff_hot points over 1.02); at 1.0 V peak
 0.52 to 0.62 (the first cut saturates; the rows added for the range are unmet). Comparator
-thresholds 0.899 and 1.099 of AREF; level shifters' largest device voltage 3.25 V; the planted
-circuit fault (ls_stop_diode_gate) caught. Device voltages over power-up and start (stress):
-3.40 V at tt, 3.05 at ss_cold, 3.76 at ff_hot against 3.3, at the bias start. The amplitude
-loop's plant (plant, I_SETB held): envelope pole +7.2e5 /s at 0.5 MHz, +2.4e5 at 1 MHz and
--1.2e5 at 2 MHz at tt (+6.8e5, +2.7e5, -1.5e5 at ss_cold) against +2e4 at 0.5 MHz; holding
-current 7.55, 6.97, 5.92 uA at tt. Block mismatch (mism, 30 samples at tt): match -6.9 to +9.0 %
-and phase -4.3 to +0.6 deg (mean +- 3 sigma) against +-5 % and +-3 deg. The linear stand-in of the
-amplitude loop gives 39.5 to 44.5 deg against 45.
+thresholds and the level shifters' largest device voltage (3.25 V) met; the planted circuit fault
+(ls_stop_diode_gate) caught. Device voltages over power-up and start (stress): 3.40 V at tt, 3.05
+at ss_cold, 3.76 at ff_hot against 3.3, at the bias start. The amplitude loop's plant (plant,
+I_SETB held): envelope pole +7.2e5 /s at 0.5 MHz, +2.4e5 at 1 MHz and -1.2e5 at 2 MHz at tt
+(+6.9e5, +2.7e5, -1.5e5 at ss_cold; no value at ff_hot) against +2e4 at 0.5 MHz; holding current
+7.55, 6.97, 5.91 uA at tt. Block mismatch (mism, 30 samples at tt): outside +-5 % and +-3 deg
+(doc/mismatch.rst). The linear stand-in of the amplitude loop gives 39.5 to 44.5 deg against 45.
 
 What stands: the whole circuit oscillates in quadrature from EN through the logic at every
 corner, with main met at tt and ff_hot. What does not: the core's expansion makes the envelope
@@ -81,10 +78,10 @@ VDDA lets the supply tone in (doc/supply_split.rst), and the halves' B and ZN/ZP
 matched well enough (doc/mismatch.rst). signoff/pending gives each open item's reason;
 doc/design_notes.rst the failures and what was tried.
 
-CPU (the same run, from each command bench's cpu_s): sweep 1159 s at tt, agc 1089, psrr 636 to
-728, quad2m 296 to 426 a run (13 runs), plant 364 to 407, main 291 to 331, stress 170 to 228,
-loops 68 to 74; the total of 341 CPU minutes is over the 130 set for the schematic's benches
-(signoff/pending: ci_cpu_budget).
+CPU (the same run, from each command bench's cpu_s, seconds a run): sweep 1219 to 1249, agc 1184
+to 1203, psrr 715 to 899, quad2m 378 to 598 (13 runs), plant 455 to 460, main 363 to 506, stress
+257 to 413, loops 76 to 83. The total of 416 CPU minutes is over the 130 set for the schematic's
+benches (signoff/pending: ci_cpu_budget).
 
 ## Set-up
 
