@@ -164,3 +164,41 @@ DCC-CFA's topology, for its redraw:
   how far this goes.
 - *A larger k with R' smaller in proportion* halves Ix/I_Q for each doubling of k, at twice the
   X stage's current.
+
+The linearized candidate (jq_dcc_cfa_l)
+---------------------------------------
+
+A fourth way, built as the candidate cell xschem/jq_dcc_cfa_l (not yet in jq_core): the X
+stage's chain current is trimmed by a copy of the class-AB sum, ``I_B = (1 + b) I_B0 -
+b (I3 + I4)/4`` with b = 9/32, so that in weak inversion::
+
+    Ix = 2 I_Q sinh(u) (1 + b) / (1 + b cosh(u))
+
+whose cubic term cancels at b = 1/2 (the real devices, partly in moderate inversion, need
+less). At quiescence the trim is exactly b I_B0, so R', the tuning table and the replica's I_A
+stay as they were. Design notes ("Amplitude-loop plant") give the attempts and the DC latch that
+the clamp MLK2 removes.
+
+Plant bench with the candidate in jq_core (commit 87d0b54, ``signoff sim
+signoff/juniper_quad.toml plant --corner CORNER``):
+
+=====================  ============  ============  ============  ============  ============  ============
+figure                 tt 0.5 MHz    tt 1 MHz      tt 2 MHz      ss_cold 0.5   ss_cold 1     ss_cold 2
+=====================  ============  ============  ============  ============  ============  ============
+ISETX (uA)             3.05          11.80         42.89         3.19          12.58         47.65
+f at 400 mV (MHz)      0.432         0.926         1.923         0.453         0.941         1.934
+I_A (uA)               6.93          12.79         25.18         9.50          14.95         29.25
+I_hold at 400 mV (uA)  8.92          7.64          6.03          8.87          7.39          5.70
+Kp (/s per uA)         3.91e5        4.55e5        4.80e5        3.00e5        3.96e5        4.15e5
+dI_hold/dA (uA/V)      +0.74         +1.31         +1.54         +1.04         +1.87         +2.09
+pole p (/s)            -1.16e5       -2.39e5       -2.95e5       -1.25e5       -2.96e5       -3.47e5
+=====================  ============  ============  ============  ============  ============  ============
+
+The row's limit (+0.2e5 /s at 0.5 MHz) is met at tt and ss_cold with the candidate; at ff_hot
+the bench gave no value (its 0.5 MHz loop held no oscillation at the 0.33 V step, mean envelope
+0.12 V; the bench's ff_hot problem above). The plant is now stable by itself: with I_SETB held
+the envelope settles at -p, and the amplitude's sensitivity to I_SETB is 1/(dI_hold/dA), 0.5 to
+1.4 V per uA. This turns the loop's task around: the preset no longer needs to sit close above
+the holding current to avoid a runaway, but any excess carries the envelope to the clipping level
+(the compression is too weak to stop it), where the first-cut detector cannot read it. What the
+loop needs before the candidate goes into jq_core is in the design notes' last items.

@@ -418,6 +418,69 @@ equations and figures in *The amplitude loop's plant*, doc/amplitude_loop.rst). 
   within the power row; doc/amplitude_loop.rst ("What would remove it") lists the candidates,
   each a change of the DCC-CFA's topology for its redraw.
 
+- *The X stage linearized: its chain current trimmed by the class-AB sum* (candidate cell
+  xschem/jq_dcc_cfa_l, session of 2026-12-24 evening; not yet in jq_core, see the next two items). In weak inversion the translinear loop holds I3 I4 fixed, so the sum
+  I3 + I4 = 2 I_Q cosh u rises with the signal and carries R_X down with it. Feeding b/4 of a copy
+  of I3 + I4 back against the chain current I5 = I8 (from (1 + b) I_B0) gives
+  Ix = 2 I_Q sinh u (1 + b)/(1 + b cosh u), whose cubic term cancels at b = 1/2 in pure weak
+  inversion. At quiescence the trim is exactly b I_B0, so I_Q, R' and the replica's tracking do
+  not move. Attempts (describing function of one cell, Y sine at 100 kHz with 37.5, 50 and
+  62.5 mV peak, g' per volt of node amplitude at 0.5 MHz, scratch decks on the dcc bench's
+  fixture):
+
+  ==================================================  =====================  ===================
+  variant                                              g' at 0.5 MHz          what went wrong
+  ==================================================  =====================  ===================
+  b = 1/2 (copies I3/8, I4/8, no summing node)          -22 %/V (tt)           over-compensated
+  b = 3/8, summing node LS, split 1:2                   -15 %/V (tt)           over-compensated
+  b = 1/4                                               +1.0 %/V (tt)          at ff, 85 C, ISETX
+                                                                               2.6 uA the DC
+                                                                               solution I5 = I8 = 0
+  b = 1/4, series clamps on both trims                  +30 %/V (tt)           the clamps took the
+                                                                               copies' headroom
+  b = 1/4, clamp on A only, 50u-long devices            +0.4 / +1.8 / -0.5     7 % HD of Ix: the
+                                                        (tt / ss / ff)         clamp's 11 pF on A
+  b = 5/16 (chain sources in 4u fingers)                +48 %/V (tt)           B starved at the
+                                                                               peaks; sources off
+                                                                               ratio (narrow fingers)
+  b = 9/32 in 2u fingers                                -6 %/V                 sources 12 % apart:
+                                                                               1.3 uA Ix offset
+  b = 1/4, small clamp (1u/10u) on A                    +1.3 / +2.6 / +0.7     ss over the row
+  b = 9/32: MSB, MSA 10 fingers of 8u + a 2u finger,    -5.4 / -5.2 / -4.8     kept
+  split 16 : 9 : 9, small clamp on A                    (tt / ss / ff)
+  ==================================================  =====================  ===================
+
+  The DC latch (b = 1/4 without a clamp): with I5 = I8 = 0, A floats up to N, and MC2 (gate at
+  A) starves M2, so N no longer follows Y and I3 grows (19 uA, X pulled 4 mV off Y), which holds
+  the trim at its largest. The clamp MLK2 (1u/10u, fed from MLR, one finger of MSA) keeps A's
+  trim below its source. The kept cell at 0.5 MHz: Ix HD 0.87 % at 50 mV (3.2 % before), g'
+  -5 %/V at the three corners, no second DC solution at ISETX 1, 2.6, 10, 40, 100 uA at tt,
+  ss_cold and ff_hot (scratch operating points). dcc bench at tt: every row met, X-to-Z phase
+  0.89 deg. plant bench: pole -1.16e5, -2.39e5, -2.95e5 /s at 0.5, 1, 2 MHz at tt; -1.25e5,
+  -2.96e5, -3.47e5 at ss_cold (``signoff sim ... plant``, runs of 87d0b54).
+- *The linearized core then crawled after the start* (main, tt, with the linearized cell in
+  jq_core, commit 87d0b54: osc_ok 0, READY low at 100 us, 0.899 MHz for 1 MHz). The preset
+  (1.23 x the plant bench's holding current at 1 MHz) let the envelope grow to about 600 mV,
+  where the first-cut detector saturates (VPK about 0.5 V, FC-2); with a stable plant the
+  amplitude no longer runs away, so the loop's integral alone had to take about 1 uA off I_SETB,
+  through the OTA's +-44 nA into C_AGC and a boost of 0.15 uA that went into VC (a step through
+  R_Z): about 1 mV/us on VC. Attempts (scratch copies of main's deck, 60 to 70 us):
+  (1) the boost mirrored 1:4 into the C_AGC node VZ (integral only): settled by 27 us with READY
+  at 54 us in one run, but the sign-off run of the same netlist (main, tt) overshot to 630 mV and
+  crawled again (READY low at 100 us): a marginal hand-over; (2) preset at 7/8 (jq_vi MR 7
+  units, I_A/22): the oscillation died at tt (the whole circuit holds at about 8.2 uA at small
+  amplitude and 8.4 uA at 420 mV, 10 % above the plant bench's 7.64 uA, cause not found);
+  (3) preset raised (MR 9 and 10 units) for ss_cold, where the first cut's preset (9.1 uA) let
+  the kick decay (the whole circuit needs about 10 uA there): at tt the envelope then clipped at
+  about 900 mV with VPK stuck near 0.55 V. Also measured with the linearized cell: sweep at tt
+  0.404 MHz for 0.5 MHz and 0.901 for 1 MHz (THD 3.3 and 1.95 %), the 2 MHz run stopped at the
+  bias start (timestep too small at 2.37 us); quad2m at ss_cold met (1.63 deg, 1.954 MHz).
+  Not landed: the product keeps the first-cut cell and OTA, since main_tt, met with them, was
+  missed. What the candidate needs first: the detector with its range (jq_pkdet_r) in the loop,
+  the preset set from the whole circuit's holding currents at each corner (not the plant
+  bench's), the boost into VZ, and the f0 formula's missing term (now about 10 % at 1 MHz,
+  19 % at 0.5 MHz, since the X stage's expansion no longer lifts the frequency).
+
 Mismatch
 --------
 The block-level mismatch run (bench ``mism``, doc/mismatch.rst) and what it met.

@@ -104,7 +104,7 @@ C {lab_pin.sym} 620 1010 0 1 {name=l74 sig_type=std_logic lab=Y2}
 C {lab_pin.sym} 620 1070 0 1 {name=l75 sig_type=std_logic lab=VC}
 C {lab_pin.sym} 580 1040 0 0 {name=l76 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 620 1040 0 1 {name=l77 sig_type=std_logic lab=VDDA}
-T {Boost (large signal only): pair MD1/MD2 8u/2u, tail 1 uA; beyond ~70 mV of |VPK - AREF| (above the 40 mV of a 10 % AREF step) the larger side's current above a 0.85 uA sink (MD3, MD6) flows in a diode (MD4, MD7) and is mirrored 1:4 (MD5, MD8-MD10) into the C_AGC node VZ, not VC: up to 0.6 uA of pure integral rate (20 mV/us), no proportional step through R_Z. Into VC at 1:1 (the first cut) its step through R_Z gave a relay limit cycle at x5 against the expanding core; with the linearized core and VZ it unwinds the preset in ~5 us; nothing at lock}
+T {Boost (large signal only): pair MD1/MD2 8u/2u, tail 1 uA; beyond ~70 mV of |VPK - AREF| (above the 40 mV of a 10 % AREF step) the larger side's current above a 0.85 uA sink (MD3, MD6) flows in a diode (MD4, MD7) and is mirrored 1:1 out of VC (MD5) or into VC (MD8-MD10): up to 0.15 uA (x5 gave a relay limit cycle at start-up) to unwind the preset or to recover a low amplitude; nothing at lock} -100 1210 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1300 0 0 {name=MT2 l=2u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1270 0 1 {name=l78 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 20 1330 0 1 {name=l79 sig_type=std_logic lab=YT2}
@@ -135,8 +135,8 @@ C {lab_pin.sym} 1020 1270 0 1 {name=l98 sig_type=std_logic lab=RB}
 C {lab_pin.sym} 1020 1330 0 1 {name=l99 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 980 1300 0 0 {name=l100 sig_type=std_logic lab=RB}
 C {lab_pin.sym} 1020 1300 0 1 {name=l101 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1300 0 0 {name=MD5 l=2u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 1270 0 1 {name=l102 sig_type=std_logic lab=VZ}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1300 0 0 {name=MD5 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1270 0 1 {name=l102 sig_type=std_logic lab=VC}
 C {lab_pin.sym} 1220 1330 0 1 {name=l103 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1180 1300 0 0 {name=l104 sig_type=std_logic lab=RB}
 C {lab_pin.sym} 1220 1300 0 1 {name=l105 sig_type=std_logic lab=VSS}
@@ -160,9 +160,9 @@ C {lab_pin.sym} 2020 1270 0 1 {name=l118 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 2020 1330 0 1 {name=l119 sig_type=std_logic lab=PB2}
 C {lab_pin.sym} 1980 1300 0 0 {name=l120 sig_type=std_logic lab=PB2}
 C {lab_pin.sym} 2020 1300 0 1 {name=l121 sig_type=std_logic lab=VDDA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2200 1300 0 0 {name=MD10 l=2u w=8u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 1300 0 0 {name=MD10 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 1270 0 1 {name=l122 sig_type=std_logic lab=VDDA}
-C {lab_pin.sym} 2220 1330 0 1 {name=l123 sig_type=std_logic lab=VZ}
+C {lab_pin.sym} 2220 1330 0 1 {name=l123 sig_type=std_logic lab=VC}
 C {lab_pin.sym} 2180 1300 0 0 {name=l124 sig_type=std_logic lab=PB2}
 C {lab_pin.sym} 2220 1300 0 1 {name=l125 sig_type=std_logic lab=VDDA}
 T {PI network: R_Z 667 kohm rppd (0.5u x 1300u; rppd, not rhigh, holds the zero within +-20 % over corners), C_AGC 29.8 pF cmim 141u x 141u: zero 8 kHz (12 kHz gave 24-28 % overshoot at ff_hot; the bench holds 40 kHz crossover, PM 58 deg)} -100 1470 0 0 0.3 0.3 {}
