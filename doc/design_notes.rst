@@ -313,6 +313,14 @@ Cost of the runs (design review FC-6, RA-3)
   way to 0.5 MHz: gmin and source stepping, then 'Transient op failed'), where the rising
   eight-point table had passed in every earlier sign-off run. Back to the whole table; its cost
   stays until an operating point that converges at once is found (RA-3).
+  Measured again on 2026-12-24 (quad2m's table at ff_hot, commit 87d0b54): 287 s for its 17
+  operating points (one op and two AC runs at each of eight ISETX points), each through failed
+  dynamic and true gmin stepping to source stepping (102 notes in trim.log); the same deck
+  without noopiter took 275 s (scratch run: plain Newton fails as well, so the nodesets from the
+  10 us state run do not hold the seven points away from 10 uA). About 35 whole-circuit runs in
+  CI pay this, 100 s at tt each: the largest share of the CPU left to take. Not changed in this
+  session, since any change of the table's operating points moves ISETX in its last digits and
+  re-draws every run's random stop (the item below).
 - *The whole table failed at ff_hot too, with R1 at the DCC-CFA's unit* (2u x 1.66u in place of
   4u x 3.58u, the review's one R1): the last point (100 uA) read a negative R' of mega-ohms and
   the next operating points failed (sweep at ff_hot, main's tree). The same deck passed every

@@ -75,8 +75,12 @@ What stands: the whole circuit oscillates in quadrature from EN through the logi
 corner, with main met at tt and ff_hot. What does not: the core's expansion makes the envelope
 unstable on its own at 0.5 and 1 MHz (plant), the amplitude loop rings there, VCM's divider of
 VDDA lets the supply tone in (doc/supply_split.rst), and the halves' B and ZN/ZP gains are not
-matched well enough (doc/mismatch.rst). signoff/pending gives each open item's reason;
-doc/design_notes.rst the failures and what was tried.
+matched well enough (doc/mismatch.rst). A candidate DCC-CFA with an X-stage linearizer
+(xschem/jq_dcc_cfa_l, not yet in jq_core) makes the plant stable (envelope pole -1.2e5 /s at
+0.5 MHz at tt and ss_cold, plant bench runs of commit 87d0b54, doc/amplitude_loop.rst); with it
+in the core the start overshot to the clipping level and main_tt was missed, so the loop is to be
+redesigned for it first. signoff/pending gives each open item's reason; doc/design_notes.rst the
+failures and what was tried.
 
 CPU (the same run, from each command bench's cpu_s, seconds a run): sweep 1219 to 1249, agc 1184
 to 1203, psrr 715 to 899, quad2m 378 to 598 (13 runs), plant 455 to 460, main 363 to 506, stress
