@@ -526,3 +526,148 @@ The block-level mismatch run (bench ``mism``, doc/mismatch.rst) and what it met.
   the gain cell's diodes (8.7 %); the ZN gain from the ZN inverters NXI/PXI (4.2 %), whose
   diodes run at 3 units of 16. Open: the sizes proposed in doc/mismatch.rst are for
   jq_dcc_cfa, whose X stage is being redesigned; jq_bias and jq_vi need no change for it.
+
+The f0 formula's missing term (design review FC-9)
+---------------------------------------------------
+Measured on the linearized candidate (commit 87d0b54, where jq_core held jq_dcc_cfa_l's
+linearizer); the first-cut cell's expansion lifts the large-signal frequency by up to 10 % and
+hides part of it. Every whole-circuit bench takes ISETX from ``jqsim.tuning_table`` and
+``isetx_for``. On 87d0b54
+the table took R' at 10 kHz and C_N at 1 MHz from one DCC-CFA and inverted the plan's
+f0 = 1/(2 pi k C_N R'); the loop then ran low: main 0.8997 MHz for 1 MHz (ISETX 11.797 uA), the
+plant bench 0.432, 0.926 and 1.923 MHz at 400 mV for 0.5, 1 and 2 MHz (tt).
+
+*The loop's equations with every term complex, at w.* With y_N = jw C_N + G_N the node's own
+admittance (cmim array, R3 divider, kick switch, wire, and the pins on it: ZN or ZP, ZB, W),
+t = V_tap/V_N the tap's ratio (about 1/k), R' = V_Y/Ix, g_ZN = -I_ZN/Ix, g_ZP = I_ZP/Ix and
+B = I_ZB/Ix, each with N held at VCM:
+
+::
+
+    y_N1 V1 = -g_ZN,A t_Q V2 / R'_A + B_B t_I V1 / R'_B
+    y_N2 V2 = +g_ZP,B t_I V1 / R'_B + B_A t_Q V2 / R'_A
+    (y_N1 + y_s1)(y_N2 + y_s2) + P = 0
+    y_s = -B t / R'                                  the self loop: ZB into the node its Y senses
+    P = g_ZN,A g_ZP,B t_Q t_I / (R'_A R'_B) = |P| e^(j phi)
+
+For matched halves ``jw C' + g = j |P|^(1/2) e^(j phi/2)``, with C' = Im(y_N + y_s)/w and
+g = Re(y_N + y_s). The amplitude loop sets B so that ``g = -|P|^(1/2) sin(phi/2)`` (the excess
+phase's share); then Re y_s = g - G_N, and the self loop's lag theta = -arg(B t/R') gives it a
+susceptance Im y_s = (G_N - g) tan(theta): a capacitance on each node that the plan's formula
+leaves out. With ``G_f = |g_ZN g_ZP|^(1/2) |t| / |R'|``:
+
+::
+
+    w C_N = G_f cos(phi/2) - (G_N + G_f sin(phi/2)) tan(theta)          (jqsim.f0_of)
+
+The plan's formula is the case ``phi = theta = 0, |g_Z| = 1, t = 1/k``.
+
+*What each term is, at tt* (the table's one-cell deck with senses on ZN, ZP, ZB and the tap,
+AC sweeps; scratch copy ``cell``, then the table itself):
+
+- theta, the self loop's lag: 5.1 to 5.9 degrees from 0.28 to 1.3 MHz. Ix lags V_Y by 3.0
+  degrees (the X stage) and ZB lags Ix by 2.7 to 2.9 degrees (the gain cell: 2.73 degrees at
+  0.95 MHz with I_SETB 7 uA). Both stages' bandwidths scale with their bias, which follows
+  ISETX, so theta is nearly the same at every tuning point, while G_N (21.5 uS, R3's 1/47 kohm
+  and the pins) against w C_N grows as 1/f. The added capacitance (G_N - g) tan(theta)/w is
+  0.75 pF at 0.44 MHz (14.5 % of C_N), 0.36 pF at 0.86 MHz (6.9 %), 0.21 pF at 1.30 MHz (4.0 %),
+  0.084 pF at 2.13 MHz (1.6 %), and f0 falls by the same fraction of C_N + dC (w C' =
+  G_f cos(phi/2)). Interpolated at the table's small-signal ISETX for 0.5, 1 and 2 MHz: 12.8 %
+  (0.66 pF), 5.9 % (0.30 pF) and 1.9 % (0.10 pF) of C_N, f0 11.4, 5.5 and 1.9 % lower than
+  without it. This is the missing term, and it is why the shortfall grew towards 0.5 MHz. At
+  2 MHz the table's theta falls (3.7 degrees at 50 uA; the loop deck reads 2.8 %, 0.15 pF, at
+  1.95 MHz) because the table's fixed I_SETB (8.5 uA) lies above the oscillation's (about
+  5.8 uA there) and the gain cell's lag falls with its current (ZB/Ix: -3.70 degrees at
+  B = 0.43, -2.81 at B = 0.725, 1 MHz, loop deck).
+- phi, the forward paths' phase: -6.6 to -7.6 degrees (R' 3.0 degrees twice, ZN through
+  NXI/PXI -1.08, ZP -0.22): cos(phi/2) = 0.998, -0.2 % of f0; its sine term is g, about 2 uS.
+- the Z gains and the tap, ``|g_ZN g_ZP|^(1/2) k |t|``: 1.006 (ZN 1.009, ZP 1.003), +0.6 %.
+- R' at f0 against 10 kHz: -0.4 % at 0.44 MHz to -1.1 % at 2.1 MHz (+0.4 to +1.1 % of f0);
+  C_N at f0 against 1 MHz: -0.6 % to +1.8 % (the VCM buffer's impedance rises with f).
+- The tap's loading by Y (0.09 uS at 1 MHz) and the tap's wire: below 0.05 %. The other half's
+  pins on N differ only in ZP for ZN (C1 and C2 of the loop deck 1.4 % apart at 1 MHz, within
+  0.1 % of f0 in the geometric mean).
+
+*The check against the loop.* A scratch copy of mism's deck (both DCC-CFAs wired as in jq_core,
+with jq_bias, jq_vcm, jq_vi, jq_pkdet, the kick switch and the passives; N2 driven, N1 free, VC
+from a source) gives y_in = -(y_N2 + y_s2) - P/(y_N1 + y_s1); its zero is the loop's small-signal
+frequency. At ISETX = 11.797 uA (tt) the root is 0.9500 MHz (VC 0.953 V); the formula with the
+loop deck's own terms gives 0.95005, with the one-cell deck's (``cell``, 0.95 MHz, I_SETB 7 uA)
+0.94979, and the new table's small-signal f0, interpolated at 11.797 uA, 0.9507. Without the self
+loop the same terms give 1.0153 MHz. At 3.055 uA: root about 0.441 to 0.444 MHz, table 0.4429;
+at 42.885 uA: root 1.950 to 1.953 MHz, table 1.962 (+0.5 %, the fixed I_SETB above).
+A diagnostic f0_loop (branch h5-freq, outside CI) made this check at 0.5,
+1 and 2 MHz from the table's small-signal ISETX (``signoff sim benches/diag.toml f0_loop --corner
+tt``): ISETX 3.838, 12.854 and 44.416 uA, roots 0.4987, 0.9992 and 1.9844 MHz (ratios 0.9975,
+0.9992, 0.9922). The old table's ISETX for 1 MHz (11.797 uA) has its root at 0.9500 MHz.
+
+*The large signal.* At 400 mV on the node the loop runs lower still. The plant bench's loop at
+ISETX = 11.797 uA with its fixture holding 0.13, 0.22, 0.41 and 0.54 V ran at 0.945, 0.937,
+0.922 and 0.911 MHz (scratch run ``plantf``, tt), from the small-signal 0.950 at zero amplitude;
+with the detector on the outputs, 0.921 MHz at 0.41 V (``plantd``): the detector does not move
+it. One cell with 50 mV of sine on Y and N held at VCM (``cell``, tt): R' of the fundamental
+2.15 % above the small signal at 0.95 MHz (1.5 % at 0.44 MHz), and the self loop's lag
+0.3 degrees larger at 0.95 MHz (0 at 0.44 MHz): about -2.4 % of f0 at 1 MHz, -1.5 % at
+0.44 MHz, against the plant's -2.9 %. The table takes this as a describing-function term: at the
+three points about each target one transient of the cell (A_NODE/k = 50 mV on Y at the point's
+f0, 8 cycles, the last 4 read) replaces R', the Z gains and the two lags by their fundamentals'
+(as ratios and differences against the small signal there); the node and the tap stay small
+signal. It costs about 23 s a point at tt (three points a target).
+
+*The table with these terms* (``tuning_table`` on the helper's branch h5-freq, commit e4ab1e4; not in the benches yet, see the last item): two AC sweeps a point (50 kHz to 10 MHz, 20 a decade), Y
+driven then N driven, in place of the two single frequencies; each point's f0 is the fixed point
+of f0_of with its terms taken at that frequency (``point_f0``); then the describing-function
+runs. Cost at tt: 135 s in place of 123 s for the sweeps, plus about 70 s for one target's
+large-signal points. ISETX for 1 MHz at tt: 11.797 uA before, 12.854 uA with the small-signal
+term, 13.376 uA with both.
+
+*Result in the whole circuit* (``signoff sim signoff/juniper_quad.toml main --corner tt
+--samples 0``, on e4ab1e4): ISETX 13.376 uA, f 0.97236 MHz for 1 MHz (-2.8 %; before 0.8997,
+-10 %), amplitudes 434 and 431 mV, envelope drift 1.59 %, READY low at the end: osc_ok 0. The
+first run of the table with the small-signal term alone (ISETX 12.854 uA) stopped with
+'timestep too small' at 20.57 us (the open item of the runs' random stops), so its frequency
+was not measured.
+
+- *Open: the whole circuit runs 2 to 3 % below its own core at the same ISETX and amplitude.*
+  At 11.797 uA the plant bench's loop ran at 0.922 MHz at 0.41 V and main at 0.8997 MHz at
+  0.43 to 0.44 V, with I_SETB 8.25 uA against the plant's holding 7.65 uA (scratch copy of
+  main's run with I_SETB, VC, VPK, N1, N2 and VCM saved, tt). At 13.376 uA (tt, scratch decks):
+  jq_core alone, with ideal rails and the logic's pins from sources (OSC_EN high, KICK released
+  and AGC_RUN high at 6 us), ran at 0.9794 MHz at 531 mV (20 to 30 us) and 0.9900 at 451 mV
+  (60 to 70 us); main's run (the sign-off run above) at 0.9508 at 527 mV and 0.9691 at 449 mV.
+  The core alone gave the same frequency within 0.02 % with trap at 10 ns as with gear at 5 ns,
+  with the rails through 0.5 ohm, with an XSPICE clock and bridge beside it, and with trtol 1;
+  main with CLK at 20 MHz gave 0.9527 at 513 mV, as at 10 MHz. So the share lies in what
+  jq_top and jq_bench add around the core (the logic's sequence and its outputs through the kit
+  buffer cells into jq_ls_up, the inputs' bridges), and main's loop holds at a higher I_SETB
+  there: something takes power from the nodes or lowers B. Not the detector (the plant with
+  jq_pkdet on the outputs: 0.921 MHz, 7.649 uA at 0.41 V). A scratch copy of main's run
+  (gear at 5 ns, 13.376 uA) at 30 to 40 us: 0.9553 MHz, I_SETB 8.44 uA and I_A 13.50 uA
+  (B 0.625), the kick switch's gates at their off levels (KICK 0 V, KICKB 3.30 V), OSC_EN
+  2.83 V; the core alone at 30 to 40 us: 0.9816 MHz at 516 mV, I_SETB 7.64 uA. Two runs that
+  also saved I_A in the core alone and the logic's levels stopped with 'timestep too small'
+  (8.4 and 15.2 us), the open item of the runs' random stops. At 434 mV the detector's ripple also reaches the
+  comparator's upper threshold (VPK 431 mV mean, 21 mV peak to peak against 440 mV), which
+  READY at the end reflects. Next: the logic's output levels, the kick switch's gates and I_A
+  over a whole-circuit run; then the core with each of the logic's outputs in turn from the
+  logic.
+- *The table's fixed I_SETB (8.5 uA) sets the gain cell's lag.* The oscillation's I_SETB is
+  about 8.6, 7.4 and 5.8 uA at 0.5, 1 and 2 MHz (tt), so at 2 MHz theta comes out low and the
+  small-signal f0 0.8 % high (f0_loop). An I_SETB per point from B = k R' G_N and the replica's
+  I_A would cost a third operating point a point.
+- *Not in the benches yet.* The table with these terms changes every bench's ISETX, costs about
+  3 minutes more a run where three targets are solved, and was run at tt only (main). Each ISETX
+  change re-draws every run's random stop (cost of the runs, above), and the product still holds
+  the first-cut cell, whose expansion the terms were not measured with. It goes in with the
+  candidate cell, after a run at the three corners.
+- *The logic-level switches do not reach the rails in the whole circuit* (scratch copies of
+  main's deck at tt, 1 MHz, this session): OSC_EN from jq_ls_up sits at 2.83 V and AGC_RUN's
+  complement RUNB at 0.55 V, not 3.3 and 0 V. In jq_agc_ota the boost's tail switch MT3 (PMOS,
+  n-well at VDDA, source at YT2 near 1.5 V) then stays off under its body effect: with VPK at
+  0.60 to 0.64 V against AREF 0.40 V its pair carried pA and the boost gave nothing (MD1, MD2,
+  MD3 and MD5 currents and the nodes SB, YT2, RB saved from 16 to 24 us). So the first cut's
+  loop has never had its large-signal boost in the whole circuit: one cause of the crawl after
+  the preset. The same levels may explain part of the whole circuit's higher holding current
+  against the core alone (above): PMOS switches at EN with 0.47 V of gate drive. Open: the
+  shifter's levels, the switch's n-well, and the boost measured in the whole circuit.
+

@@ -289,9 +289,11 @@ in the README's table of results with the run that made it.
      - Benches aimed at 0.5, 1, 2 MHz ran at 0.46, 0.966, 1.95 MHz; main corrected by hand.
      - risks model_frequency
      - Each bench prints its target beside its frequency (main now takes its ISETX from the
-       table too); the formula's missing term is open.
+       table too). The missing term is found and measured (design notes: the self loop ZB -> N
+       lags 5 to 6 degrees, a node capacitance of 12.8, 5.9, 1.9 % of C_N at 0.5, 1, 2 MHz);
+       the table with it is not in the benches yet (run at tt only).
      - main, sweep, quad2m, psrr (f_target_* and f_mhz)
-     - printing: yes; the term: no (listed)
+     - printing: yes; the term: measured, not applied (listed)
    * - FC-10
      - Generated leaf schematics with no wires; size notes that contradict devices; R1 differs
        between bench and core; dcc takes the signed lag and runs on with ISETX = -1 A; tests
