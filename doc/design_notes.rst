@@ -238,6 +238,34 @@ jq_bias, jq_vcm, jq_cmp, jq_ls_up, jq_ls_dn
   64 at ss_cold in the loops bench).
 - *VCM undershot to 1.25 V after OSC_EN with 45 kohm divider units:* the reference settled
   slowly. Fix: 30 kohm units.
+- *Supply filter for VCM (FC-5), attempt of 2026-12-24, not in the cell:* VREF through two
+  rhigh-cmim sections (2.8 Mohm, 5 pF each) to VREFF, the input of both buffers, with a start
+  network (a timer node TT, a control node Q, a 20 kohm precharge of the filter from VCM, and a
+  mux that gives buffer A the raw VREF while Q is low). The failures met on the way:
+
+  - *The block bench's operating point failed* (vcm.sp at tt: gmin and source stepping and then
+    the transient op failed; scratch op decks: the transient op stopped with VREFF still
+    charging, VCM 0.19 to 0.46 V) as
+    soon as the timer's inverters, powered from an NMOS follower VH, drove the switches. Cause:
+    along the gmin steps the inverters lost their supply, left the precharge and the VREFF side
+    of the mux on together, and VCM -> VREFF -> VCM closed as a positive loop of gain one. Fix:
+    one control node Q that swings 0 to VDDA through cascoded devices and drives PMOS switches
+    (on below VCM - |Vtp|) and an NMOS switch (on above VCM + Vtn): the two can never conduct
+    together.
+  - *The start ended at once when OSC_EN was high from power-up* (the tuning table's first
+    step inside psrr, tt: VCM 0.18 V at 10 us, then every operating point of the table fell to
+    a transient op): TT was reset only while EN was low. Fix: TT's capacitor to VH, so TT rises
+    with VH at power-up.
+  - *Q floated while EN was low:* the cascode's gate bias (VBNC) is off then, and the bench's
+    off-state transient op stopped on a singular matrix at VREFF. Fix: the cascode's gate on VH.
+  - *Open: the bench's first operating point at tt still fails* with the last version (dynamic
+    gmin stepping: singular matrix at the divider's taps, then the transient op stops), while
+    ss_cold and ff_hot converge, and two variants (CT to VSS; a 1 uA bleed on VH) converge at tt
+    (scratch copies of vcm.sp). The cell's operating point sits at the solver's edge; the
+    attempt stays out of the cell until it converges for a reason, not by chance.
+  - *The filter removed VCM's ripple but not the sideband* (psrr, tt, with the filter: VCMO's
+    100 kHz ripple 0.15 mV against 9.8 mV before; -28.87 dBc against -29.8; AM 4.25 %, PM
+    34 mrad, read from the run's OUT_I - VCMO): see doc/supply_split.rst.
 - *The loops bench found no operating point at ss_cold:* gmin and source stepping failed from
   the nodesets and the run hung. Fix in the bench: a 1e12 ohm shunt on every node.
 - *jq_ls_up's static levels were simulator artefacts:* the default gmin (1e-12 S) swamped the

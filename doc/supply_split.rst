@@ -91,3 +91,34 @@ Budgets (architecture 5.6, FC-5: AM and FM must each fall 10.2 dB at the least; 
 core's capacitors must return to VCM), which changes the plan and goes to the architecture
 review first; the DCC-CFAs' FM must fall about 10 dB (R_X's supply dependence: the tuning map's
 and the X stage's bias lines). These fixes are open (signoff/pending: supply_sideband).
+
+A filtered reference for VCM (attempt of 2026-12-24, not in the cell)
+---------------------------------------------------------------------
+What was tried (design notes, jq_vcm; the schematic change is left uncommitted in the h1-vcm
+worktree): VREF through two rhigh-cmim sections (2.8 Mohm, 5 pF each, poles near 11 kHz) to
+VREFF, the input of both buffers; a start network lets buffer A follow the raw VREF for about
+3 us after the bias starts while VCM precharges the filter, then hands it VREFF. DC is unchanged.
+
+Figures, all at tt, schematic, with that cell:
+
+- Block AC (scratch deck, VCM loaded 50 uA and 16 pF, VCMO with the two output loads):
+  VCM/VDDA at 100 kHz -42 dB (was -6.2 dB), VCMO/VDDA -42 dB; at ss_cold -43 dB, at ff_hot
+  -38 dB (rhigh -35 %).
+- Whole circuit, start (scratch copy of the psrr deck, 12 us, tone on): OSC_EN at 2.37 us, the
+  hand-over (Q high) at 5.5 us; from 6 to 12 us VCM holds 1.6507 to 1.6513 V while the raw VREF
+  moves 1.641 to 1.657 V with the tone.
+- ``signoff sim signoff/juniper_quad.toml psrr --corner tt``: supply_sideband -28.87 dBc (was
+  -29.8), f 0.965 MHz, 918 CPU s. From that run's OUT_I - VCMO over 90 to 290 us: AM 4.25 %, PM
+  34.1 mrad; VCMO's 100 kHz ripple 0.15 mV (was 9.8 mV).
+- The jq_vcm share again (scratch copy of the psrr deck with the tone in series with jq_vcm's
+  VDDA pin only, as psrr_split does; 190 us, the last 100 us read): -27.0 dBc, AM 5.1 %, PM
+  38.9 mrad, with VCMO's ripple 0.14 mV. The DCC-CFA share's run stopped with 'timestep too
+  small' at 19.6 us (bias_start_convergence).
+
+Reading: the filter takes the tone off VCM and VCMO, but the sideband that the tone on jq_vcm's
+supply makes does not move. So the FC-5 reading above (VCM's ripple into C dVCM/dt) is not the
+path. jq_vcm's supply reaches the rest of the core by other routes as well: the IB input (the
+20u/2u PMOS diode of jq_vcm, which moves jq_bias's IB_VCM output with jq_vcm's own VDDA), the
+VKICK follower's drain and the block's supply current. Next: split the jq_vcm group further
+(the tone on the diode's source alone; IB_VCM from a bench current) before any change to the
+cell.
