@@ -115,10 +115,13 @@ Figures, all at tt, schematic, with that cell:
   38.9 mrad, with VCMO's ripple 0.14 mV. The DCC-CFA share's run stopped with 'timestep too
   small' at 19.6 us (bias_start_convergence).
 
-Reading: the filter takes the tone off VCM and VCMO, but the sideband that the tone on jq_vcm's
-supply makes does not move. So the FC-5 reading above (VCM's ripple into C dVCM/dt) is not the
-path. jq_vcm's supply reaches the rest of the core by other routes as well: the IB input (the
-20u/2u PMOS diode of jq_vcm, which moves jq_bias's IB_VCM output with jq_vcm's own VDDA), the
-VKICK follower's drain and the block's supply current. Next: split the jq_vcm group further
-(the tone on the diode's source alone; IB_VCM from a bench current) before any change to the
-cell.
+- The same with jq_vcm's IB pin fed by an ideal 10 uA bench sink (jq_bias's IB_VCM into a
+  PMOS diode of its own): -26.9 dBc, AM 5.2 %, PM 33.9 mrad. IB is not the path either.
+
+Reading: the filter takes the tone off VCM's and VCMO's reference, but the sideband that the tone
+on jq_vcm's supply makes does not move, and IB does not carry it. So the FC-5 reading above (the
+reference's ripple into C dVCM/dt) is not the path. The candidate left is the VCM buffer itself
+under the core's 1 MHz load: its output impedance at 1 MHz (20 ohm at tt in vcm.sp, 135 ohm
+large-signal, against the plan's 15) turns the core's 1 MHz current into VCM ripple, and the
+tone on its supply modulates that impedance, which puts 0.9 and 1.1 MHz straight onto VCM. Not
+yet shown: the next run saves VCM in the split deck and reads its 0.9 and 1.1 MHz lines.
