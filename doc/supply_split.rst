@@ -123,5 +123,8 @@ on jq_vcm's supply makes does not move, and IB does not carry it. So the FC-5 re
 reference's ripple into C dVCM/dt) is not the path. The candidate left is the VCM buffer itself
 under the core's 1 MHz load: its output impedance at 1 MHz (20 ohm at tt in vcm.sp, 135 ohm
 large-signal, against the plan's 15) turns the core's 1 MHz current into VCM ripple, and the
-tone on its supply modulates that impedance, which puts 0.9 and 1.1 MHz straight onto VCM. Not
-yet shown: the next run saves VCM in the split deck and reads its 0.9 and 1.1 MHz lines.
+tone on its supply modulates that impedance, which puts 0.9 and 1.1 MHz straight onto VCM. The
+split deck with VCM saved (tone on jq_vcm only, last 100 us, f0 0.960 MHz): VCM carries 0.13 mV
+at 100 kHz, 4.2 mV at f0, 0.10 and 0.08 mV at f0 -+ 100 kHz, while OUT_I - VCMO carries 10.7 and
+7.4 mV there (372 mV at f0) and 0.83 mV at 100 kHz. Whether 0.1 mV on VCM near f0 is enough
+(the loop is resonant there) or another route carries the tone is open.
