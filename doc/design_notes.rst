@@ -250,7 +250,7 @@ jq_bias, jq_vcm, jq_cmp, jq_ls_up, jq_ls_dn
     along the gmin steps the inverters lost their supply, left the precharge and the VREFF side
     of the mux on together, and VCM -> VREFF -> VCM closed as a positive loop of gain one. Fix:
     one control node Q that swings 0 to VDDA through cascoded devices and drives PMOS switches
-    (on below VCM - |Vtp|) and an NMOS switch (on above VCM + Vtn): the two can never conduct
+    (on below VCM - ``|Vtp|``) and an NMOS switch (on above VCM + Vtn): the two can never conduct
     together.
   - *The start ended at once when OSC_EN was high from power-up* (the tuning table's first
     step inside psrr, tt: VCM 0.18 V at 10 us, then every operating point of the table fell to

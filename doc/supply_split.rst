@@ -94,8 +94,8 @@ and the X stage's bias lines). These fixes are open (signoff/pending: supply_sid
 
 A filtered reference for VCM (attempt of 2026-12-24, not in the cell)
 ---------------------------------------------------------------------
-What was tried (design notes, jq_vcm; the schematic change is left uncommitted in the h1-vcm
-worktree): VREF through two rhigh-cmim sections (2.8 Mohm, 5 pF each, poles near 11 kHz) to
+What was tried (design notes, jq_vcm; the schematic change was not committed, since its
+block bench's operating point failed at tt and the row did not improve): VREF through two rhigh-cmim sections (2.8 Mohm, 5 pF each, poles near 11 kHz) to
 VREFF, the input of both buffers; a start network lets buffer A follow the raw VREF for about
 3 us after the bias starts while VCM precharges the filter, then hands it VREFF. DC is unchanged.
 
