@@ -23,7 +23,9 @@ def run(bench, corner):
     out = (proc.stdout + proc.stderr).splitlines()
     rows = [ln.strip() for ln in out if ln.startswith("row ")]
     figs = [ln.strip() for ln in out if re.match(rf"^{re.escape(bench)} {re.escape(corner)}:", ln)]
-    failed = proc.returncode != 0 or not figs or any(" gave no value" in r for r in rows)
+    # signoff sim exits non-zero when a row is missed; only a run that printed no figures or a
+    # row with no value failed
+    failed = not figs or any(" gave no value" in r or "not measured" in r for r in rows)
     unmet = [r for r in rows if ", met " not in r]
     status = "failed" if failed else ("unmet" if unmet else "met")
     return status, figs + rows

@@ -252,8 +252,9 @@ in the README's table of results with the run that made it.
      - The supply tone enters as AM (3.7 %) and FM (2.8 kHz), each above -40 dBc alone.
      - blocks supply_sideband at every corner
      - The split by block in magnitude and phase (psrr_split, a diagnostic: make psrr-split;
-       doc/supply_split.rst); the fix where it enters follows, with an architecture review if it
-       changes the plan.
+       doc/supply_split.rst): jq_vcm's supply carries -28 dBc. A filtered VCM reference inside
+       jq_vcm (attempt, not in the cell) kept VCM clean but not the sideband (psrr -28.9 dBc): the
+       path through jq_vcm is still to be found; the fix follows it.
      - psrr; psrr_split (diagnostic)
      - psrr: yes; split: run at tt
    * - FC-6
