@@ -33,7 +33,9 @@ jq_agc_ota) and cmim capacitors.
 ## Results
 
 Run: `signoff run signoff/juniper_quad.toml` from `.ci/run` on a clean clone of commit e5659b8
-with an empty HOME, 2026-12-24: every block as its schematic netlist (no block is drawn yet), the
+with an empty HOME, 2026-12-24, repeated on a clean clone of commit 385245e (same circuit; every
+figure below came out the same; SIGNOFF OPEN, 16 of 55 rows met, 3515 s of wall time, 438.8 CPU
+minutes): every block as its schematic netlist (no block is drawn yet), the
 logic as RTL under d_cosim. Verdict **SIGNOFF FAIL**: 16 of 55 rows met. Every row that failed is
 in signoff/pending but amp_match, which that run could not read at ss_cold (its 0.5 MHz point had
 not settled) and which the pending list now holds too; the expected verdict of the commit that
