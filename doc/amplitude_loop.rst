@@ -165,10 +165,10 @@ DCC-CFA's topology, for its redraw:
 - *A larger k with R' smaller in proportion* halves Ix/I_Q for each doubling of k, at twice the
   X stage's current.
 
-The linearized candidate (jq_dcc_cfa_l)
----------------------------------------
+The linearized candidate (jq_xlin)
+----------------------------------
 
-A fourth way, built as the candidate cell xschem/jq_dcc_cfa_l (not yet in jq_core): the X
+A fourth way, built as the cell xschem/jq_xlin, which goes inside jq_dcc_cfa on its nodes xb, xa and xac (not yet placed): the X
 stage's chain current is trimmed by a copy of the class-AB sum, ``I_B = (1 + b) I_B0 -
 b (I3 + I4)/4`` with b = 9/32, so that in weak inversion::
 

@@ -455,7 +455,7 @@ equations and figures in *The amplitude loop's plant*, doc/amplitude_loop.rst). 
   each a change of the DCC-CFA's topology for its redraw.
 
 - *The X stage linearized: its chain current trimmed by the class-AB sum* (candidate cell
-  xschem/jq_dcc_cfa_l, session of 2026-12-24 evening; not yet in jq_core, see the next two items). In weak inversion the translinear loop holds I3 I4 fixed, so the sum
+  xschem/jq_xlin, to be placed inside jq_dcc_cfa, session of 2026-12-24 evening; not yet in jq_core, see the next two items). In weak inversion the translinear loop holds I3 I4 fixed, so the sum
   I3 + I4 = 2 I_Q cosh u rises with the signal and carries R_X down with it. Feeding b/4 of a copy
   of I3 + I4 back against the chain current I5 = I8 (from (1 + b) I_B0) gives
   Ix = 2 I_Q sinh u (1 + b)/(1 + b cosh u), whose cubic term cancels at b = 1/2 in pure weak
@@ -557,8 +557,8 @@ The block-level mismatch run (bench ``mism``, doc/mismatch.rst) and what it met.
 
 The f0 formula's missing term (design review FC-9)
 ---------------------------------------------------
-Measured on the linearized candidate (commit 87d0b54, where jq_core held jq_dcc_cfa_l's
-linearizer); the first-cut cell's expansion lifts the large-signal frequency by up to 10 % and
+Measured on the linearized candidate (commit 87d0b54, where jq_dcc_cfa held the
+linearizer that is now the cell jq_xlin); the first-cut cell's expansion lifts the large-signal frequency by up to 10 % and
 hides part of it. Every whole-circuit bench takes ISETX from ``jqsim.tuning_table`` and
 ``isetx_for``. On 87d0b54
 the table took R' at 10 kHz and C_N at 1 MHz from one DCC-CFA and inverted the plan's

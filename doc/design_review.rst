@@ -220,7 +220,7 @@ in the README's table of results with the run that made it.
      - Measured: the plant bench holds I_SETB by a fixture and gives the holding current, its
        slope and the envelope pole at 0.5, 1, 2 MHz: +7.2e5 /s at 0.5 MHz and +2.5e5 /s at 1 MHz
        at tt (doc/amplitude_loop.rst). Sizes alone reach +1.7e5 /s at 0.8 mW more. The topology
-       change is built as the candidate cell jq_dcc_cfa_l (the chain current trimmed by the
+       change is built as the cell jq_xlin, to go inside jq_dcc_cfa (the chain current trimmed by the
        class-AB sum): -1.16e5 /s at tt and -1.25e5 at ss_cold at 0.5 MHz (plant, runs of 87d0b54);
        not in jq_core until the loop's start is redesigned for the stable plant (main_tt missed
        with it, design notes).

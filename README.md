@@ -78,7 +78,7 @@ corner, with main met at tt and ff_hot. What does not: the core's expansion make
 unstable on its own at 0.5 and 1 MHz (plant), the amplitude loop rings there, VCM's divider of
 VDDA lets the supply tone in (doc/supply_split.rst), and the halves' B and ZN/ZP gains are not
 matched well enough (doc/mismatch.rst). A candidate DCC-CFA with an X-stage linearizer
-(xschem/jq_dcc_cfa_l, not yet in jq_core) makes the plant stable (envelope pole -1.2e5 /s at
+(the cell xschem/jq_xlin, to be placed in jq_dcc_cfa; not yet in jq_core) makes the plant stable (envelope pole -1.2e5 /s at
 0.5 MHz at tt and ss_cold, plant bench runs of commit 87d0b54, doc/amplitude_loop.rst); with it
 in the core the start overshot to the clipping level and main_tt was missed, so the loop is to be
 redesigned for it first. signoff/pending gives each open item's reason; doc/design_notes.rst the
