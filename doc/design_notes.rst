@@ -494,6 +494,10 @@ equations and figures in *The amplitude loop's plant*, doc/amplitude_loop.rst). 
   ss_cold and ff_hot (scratch operating points). dcc bench at tt: every row met, X-to-Z phase
   0.89 deg. plant bench: pole -1.16e5, -2.39e5, -2.95e5 /s at 0.5, 1, 2 MHz at tt; -1.25e5,
   -2.96e5, -3.47e5 at ss_cold (``signoff sim ... plant``, runs of 87d0b54).
+  The candidate is kept as the linearizer group alone, the cell jq_xlin (with the two extra
+  source fingers), not as a second copy of jq_dcc_cfa: jq_dcc_cfa with jq_xlin placed on xb, xa
+  and xac gives the same R' (7.899 kohm at ISETX 2.8 uA) and g' (-5.4 %/V) as the whole
+  candidate cell did (scratch describing-function deck, tt).
 - *The linearized core then crawled after the start* (main, tt, with the linearized cell in
   jq_core, commit 87d0b54: osc_ok 0, READY low at 100 us, 0.899 MHz for 1 MHz). The preset
   (1.23 x the plant bench's holding current at 1 MHz) let the envelope grow to about 600 mV,
