@@ -321,6 +321,33 @@ Whole circuit
   buffer cell, the register's output resistance, which the ideal bridge source lacked; the
   three failing runs then passed the bias start (scratch runs to 3 us). In the next sign-off
   run one other mismatch sample (tt sample 3 of quad2m) still stopped there: open (pending).
+- *The sweep gave steady-looking amplitudes at 0.5 MHz at tt where the envelope does not
+  settle* (seen in runs reported in issue 14, not in the project's records; the rows were
+  already listed as unmet for other corners). Cause: sweep fits the fundamental over the last 20
+  cycles, which averages the envelope's swing away, and its run at CLK 10 MHz ends before the
+  READY time-out, so neither a moving peak nor a late FAULT shows. With CLK 20 MHz READY does
+  not come at 0.5 MHz at tt or ff_hot. Fix: the README and signoff/pending give the 0.5 MHz
+  point at tt as failing; a settling judgement in sweep is open with the amplitude loop's
+  redesign (pending: amplitude_loop_design).
+- *The whole circuit fails at 2 MHz at the crossings ss_cold_rc_low and ff_hot_3v0* (issue 14;
+  the project ran only the block benches at the crossings): no steady oscillation, READY never
+  rises, FAULT high. Cause at ss_cold_rc_low, read from the schematic: the power-down switches
+  MSSX (ISETX to VSS) and MSSB (ISETB to VSS) of jq_dcc_cfa have ENB on their gates, and ENB is
+  jq_ls_up's limited-swing PMOS-gate level, whose low sits above VSS by design; at the slow,
+  cold, low-supply crossing they conduct while the oscillator runs and take part of I_SETB.
+  With both gates held at VSS the same case oscillates steadily. At ff_hot_3v0 the switches are
+  not the cause; not studied. Fix: open, with the corner work (the switches need a gate level
+  that reaches VSS); listed under range_crossings.
+- *A slow VDDA ramp with EN and RST_N tied to VDDD did not start* (issue 14): jq_ctrl runs on
+  VDDD and nothing waits for VDDA, so the kick and the hand-over ran while VDDA was still
+  ramping; the amplitude overshot when VDDA arrived, READY did not come and FAULT rose. The
+  benches never met it, since they raise EN after a 1 us ramp. Fix: the README states the
+  power-on order (EN raised, or RST_N released, only once VDDA is within 3.0 to 3.6 V); a
+  VDDA-good input to the logic is not built.
+- *The output load was named only in the bench netlist* (issue 14), while THD at 2 MHz depends
+  on it: with 10 pF parallel 10 kohm on each output it fails its 2 % row at tt and ff_hot. Fix:
+  the README states beside its results that every row is measured with 5 pF parallel 50 kohm to
+  VCMO.
 
 Cost of the runs (design review FC-6, RA-3)
 -------------------------------------------

@@ -7,7 +7,8 @@ The project's table of review findings: one row for each finding of the plan's r
 (*Changes to the plan of record*: rows C-n for sections A to D, R3-n for section F, R4-n for
 section G), and of the review of the first whole circuit and of its amendments (*Juniper-quad:
 design review of the plan*, sections "Review of the first whole circuit", FC-1 to FC-10, and
-"Review of the amendments", RA-1 to RA-5). Each row gives the failing case, its severity, the
+"Review of the amendments", RA-1 to RA-5), and row I14 for the whole circuit at the crossings
+(issue 14). Each row gives the failing case, its severity, the
 fix or the reason for none, the test or run that covers it, and whether that run exists yet.
 "Exists" means the bench is in the sign-off configuration and runs in CI; what it measured is
 in the README's table of results with the run that made it.
@@ -346,3 +347,10 @@ in the README's table of results with the run that made it.
        unchanged), then the plant and the mismatch runs; the loop's redesign follows them.
      - make netlist; dcc
      - yes
+   * - I14
+     - ss_cold_rc_low and ff_hot_3v0, 2 MHz: no steady oscillation, READY never high. At the
+       first, MSSX and MSSB (gates on ENB, whose low sits above VSS) take part of I_SETB.
+     - blocks range_crossings
+     - Open (corner work).
+     - none yet
+     - no (listed)

@@ -42,6 +42,11 @@ not settled) and which the pending list now holds too; the expected verdict of t
 carries this table is SIGNOFF OPEN. Nothing here is signed off. CI took 3223 s of wall time and
 416 CPU minutes on 8 cores. Worst corner in brackets where a row is judged at all three.
 
+Load: every row is measured with each output, OUT_I and OUT_Q, loaded by 5 pF parallel 50 kohm
+to VCMO (READY and FAULT 10 fF each), the stated load of the benches' common fixture
+(benches/jq_bench.spice); the figures hold for that load. A heavier load is outside the rows:
+with 10 pF parallel 10 kohm on each output, THD at 2 MHz fails its 2 % row at tt and at ff_hot.
+
 | Row (specification) | Limit | tt | ss_cold | ff_hot | Met |
 |---|---|---|---|---|---|
 | main_tt: steady quadrature at 1 MHz | osc_ok = 1 | 1 (0.959 MHz for 1 MHz, 0.53 deg, match 0.83 %, THD 0.81 %, READY) | | | yes |
@@ -49,9 +54,9 @@ carries this table is SIGNOFF OPEN. Nothing here is signed off. CI took 3223 s o
 | tune_low / tune_high (ISETX 1 / 100 uA, -20 and 85 C) | <= 0.5 / >= 2 MHz | no value at either end of temperature: no settled oscillation at 1 uA in 100 us | same | same | no |
 | phase_2mhz | <= 3 deg | 1.47 | 1.25 | 1.66 | yes |
 | phase / match at 2 MHz, 10 mismatch samples | <= 3 deg / <= 5 % | two samples stopped (timestep too small); see signoff/pending | | | no |
-| amp_i, amp_q (0.5, 1, 2 MHz) | 340 to 460 mV | 435/431, 418/415, 422/414 | no value (0.5 MHz not settled) | 392/390, 397/393, 403/394 | no |
-| amp_flat | <= 10 % | 4.0 | no value | 2.9 | no |
-| amp_match | <= 5 % | 1.96 | no value | 2.36 | no |
+| amp_i, amp_q (0.5, 1, 2 MHz) | 340 to 460 mV | failing at 0.5 MHz: the amplitude does not settle there; 418/415, 422/414 at 1 and 2 MHz | no value (0.5 MHz not settled) | 392/390, 397/393, 403/394 (a) | no |
+| amp_flat | <= 10 % | failing: the amplitude does not settle at 0.5 MHz | no value | 2.9 (a) | no |
+| amp_match | <= 5 % | failing: the amplitude does not settle at 0.5 MHz | no value | 2.36 (a) | no |
 | thd 0.5 / 1 / 2 MHz | <= 2 % | 4.07 / 0.82 / 1.76 | no value | 2.14 / 0.70 / 1.69 | no |
 | thd_stretch (stretch) | <= 1 % | 4.07 | | | no |
 | supply_sideband (1 MHz, 20 mV at 100 kHz) | <= -40 dBc | -29.8 | -24.2 | -25.6 | no |
@@ -60,6 +65,10 @@ carries this table is SIGNOFF OPEN. Nothing here is signed off. CI took 3223 s o
 | feedback_stable (VCM, VCMO buffers) | >= 45 deg | 61.6 | 65.7 | 58.3 | yes |
 | power_tt (2 MHz) | <= 3 mW | 1.99 | | | yes |
 | model, ctrl, flow rows | | not built | | | no |
+
+(a) The sweep bench runs with CLK 10 MHz, and these ff_hot figures, which include the 0.5 MHz
+point, were read at that clock. With CLK 20 MHz the 0.5 MHz point fails at ff_hot too: READY
+never rises.
 
 Project rows, same run: DCC-CFA R' at 1, 10, 100 uA, HD3 and saturation margins met at every
 corner; X-to-Z phase (3.05 deg at ff_hot against 1.5) and B accuracy (7.8 % at ff_hot against 5)
@@ -73,8 +82,11 @@ I_SETB held): envelope pole +7.2e5 /s at 0.5 MHz, +2.4e5 at 1 MHz and -1.2e5 at 
 7.55, 6.97, 5.91 uA at tt. Block mismatch (mism, 30 samples at tt): outside +-5 % and +-3 deg
 (doc/mismatch.rst). The linear stand-in of the amplitude loop gives 39.5 to 44.5 deg against 45.
 
-What stands: the whole circuit oscillates in quadrature from EN through the logic at every
-corner, with main met at tt and ff_hot. What does not: the core's expansion makes the envelope
+What stands: the whole circuit oscillates from EN through the logic at the three sign-off
+corners (tt, ss_cold, ff_hot), steady and in quadrature at 1 MHz at tt and ff_hot (main met),
+not settled at ss_cold. At two crossings of the specification's ranges, ss_cold_rc_low and
+ff_hot_3v0 (benches/diag.toml), it fails at 2 MHz: no steady oscillation, and READY never rises
+(signoff/pending: range_crossings). What does not: the core's expansion makes the envelope
 unstable on its own at 0.5 and 1 MHz (plant), the amplitude loop rings there, VCM's divider of
 VDDA lets the supply tone in (doc/supply_split.rst), and the halves' B and ZN/ZP gains are not
 matched well enough (doc/mismatch.rst). A candidate DCC-CFA with an X-stage linearizer
@@ -88,6 +100,21 @@ CPU (the same run, from each command bench's cpu_s, seconds a run): sweep 1219 t
 to 1203, psrr 715 to 899, quad2m 378 to 598 (13 runs), plant 455 to 460, main 363 to 506, stress
 257 to 413, loops 76 to 83. The total of 416 CPU minutes is over the 130 set for the schematic's
 benches (signoff/pending: ci_cpu_budget).
+
+## Enable, reset and power-on order
+
+EN, RST_N and CLK are 1.2 V logic inputs on VDDD (CLK 10 MHz, 5 to 20 MHz). RST_N low resets the
+logic, jq_ctrl. With RST_N high, EN high starts its sequence: OSC_EN (bias on) and KICK, then the
+grow phase on the preset, then AGC_RUN hands I_SETB to the amplitude loop; READY rises once the
+detected amplitude has stayed within 0.9 to 1.1 AREF for 256 CLK cycles. FAULT rises when READY
+has not come 2048 cycles after AGC_RUN, or the amplitude leaves that window for 64 cycles after
+READY (the logic then kicks again), and when the amplitude has not reached 0.9 AREF 640 cycles
+into the grow phase (AGC_RUN rises all the same). EN low stops the oscillator.
+
+Raise EN (or release RST_N) only once VDDA is within 3.0 to 3.6 V. The logic runs on VDDD and
+does not wait for VDDA: with EN and RST_N tied to VDDD and VDDA still ramping, the sequence runs
+while the analog part is not yet up, the amplitude overshoots when VDDA arrives, READY does not
+come and FAULT rises. The project's benches raise EN after the supplies are up.
 
 ## Set-up
 
