@@ -32,15 +32,14 @@ jq_agc_ota) and cmim capacitors.
 
 ## Results
 
-Run: `signoff run signoff/juniper_quad.toml` from `.ci/run` on a clean clone of commit e5659b8
-with an empty HOME, 2026-12-24, repeated on a clean clone of commit 385245e (same circuit; every
-figure below came out the same; SIGNOFF OPEN, 16 of 55 rows met, 3515 s of wall time, 438.8 CPU
-minutes): every block as its schematic netlist (no block is drawn yet), the
-logic as RTL under d_cosim. Verdict **SIGNOFF FAIL**: 16 of 55 rows met. Every row that failed is
-in signoff/pending but amp_match, which that run could not read at ss_cold (its 0.5 MHz point had
-not settled) and which the pending list now holds too; the expected verdict of the commit that
-carries this table is SIGNOFF OPEN. Nothing here is signed off. CI took 3223 s of wall time and
-416 CPU minutes on 8 cores. Worst corner in brackets where a row is judged at all three.
+Run: `signoff run signoff/juniper_quad.toml` from `.ci/run` on a clean clone with an empty HOME,
+of commit e5659b8 (2026-12-24), repeated on clean clones of 385245e (2026-12-24) and 60cf704
+(2026-12-25). The circuit is the same in all three. In the run of 60cf704, every row's worst
+figure and every sweep figure at tt and ff_hot came out as below. Every block runs as its
+schematic netlist (no block is drawn yet), the logic as RTL under d_cosim. Verdict of the runs
+of 385245e and 60cf704: **SIGNOFF OPEN**, 16 of 55 rows met, every row that failed standing in
+signoff/pending. Nothing here is signed off. The run of 60cf704 took 3184 s of wall time and
+411.6 CPU minutes on 8 cores. Worst corner in brackets where a row is judged at all three.
 
 Load: every row is measured with each output, OUT_I and OUT_Q, loaded by 5 pF parallel 50 kohm
 to VCMO (READY and FAULT 10 fF each), the stated load of the benches' common fixture
@@ -56,7 +55,7 @@ with 10 pF parallel 10 kohm on each output, THD at 2 MHz fails its 2 % row at tt
 | phase / match at 2 MHz, 10 mismatch samples | <= 3 deg / <= 5 % | two samples stopped (timestep too small); see signoff/pending | | | no |
 | amp_i, amp_q (0.5, 1, 2 MHz) | 340 to 460 mV | failing at 0.5 MHz: the amplitude does not settle there; 418/415, 422/414 at 1 and 2 MHz | no value (0.5 MHz not settled) | 392/390, 397/393, 403/394 (a) | no |
 | amp_flat | <= 10 % | failing: the amplitude does not settle at 0.5 MHz | no value | 2.9 (a) | no |
-| amp_match | <= 5 % | failing: the amplitude does not settle at 0.5 MHz | no value | 2.36 (a) | no |
+| amp_match | <= 5 % | failing at 0.5 MHz: the amplitude does not settle there; 0.81, 1.96 at 1 and 2 MHz | no value | 2.36 (a) | no |
 | thd 0.5 / 1 / 2 MHz | <= 2 % | 4.07 / 0.82 / 1.76 | no value | 2.14 / 0.70 / 1.69 | no |
 | thd_stretch (stretch) | <= 1 % | 4.07 | | | no |
 | supply_sideband (1 MHz, 20 mV at 100 kHz) | <= -40 dBc | -29.8 | -24.2 | -25.6 | no |
@@ -96,10 +95,11 @@ in the core the start overshot to the clipping level and main_tt was missed, so 
 redesigned for it first. signoff/pending gives each open item's reason; doc/design_notes.rst the
 failures and what was tried.
 
-CPU (the same run, from each command bench's cpu_s, seconds a run): sweep 1219 to 1249, agc 1184
-to 1203, psrr 715 to 899, quad2m 378 to 598 (13 runs), plant 455 to 460, main 363 to 506, stress
-257 to 413, loops 76 to 83. The total of 416 CPU minutes is over the 130 set for the schematic's
-benches (signoff/pending: ci_cpu_budget).
+CPU (run of 60cf704, from each command bench's cpu_s, seconds a run, over the runs that printed
+it; a run that stopped with an error prints none): sweep 1167 to 1193, agc 1130 to 1195, psrr 715
+to 797, quad2m 381 to 599 (11 runs), plant 434 to 485, main 392 to 538, stress 251 to 446, loops
+68 to 76. The total of 411.6 CPU minutes is over the 130 set for the schematic's benches
+(signoff/pending: ci_cpu_budget).
 
 ## Enable, reset and power-on order
 
