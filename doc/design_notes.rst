@@ -345,9 +345,7 @@ Whole circuit
   power-on order (EN raised, or RST_N released, only once VDDA is within 3.0 to 3.6 V); a
   VDDA-good input to the logic is not built.
 - *The output load was named only in the bench netlist* (issue 14), while THD at 2 MHz depends
-  on it: with 10 pF parallel 10 kohm on each output it fails its 2 % row at tt and ff_hot. Fix:
-  the README states beside its results that every row is measured with 5 pF parallel 50 kohm to
-  VCMO.
+  on it. Fix: the README states the load beside its results, and the heavier load that fails.
 
 Cost of the runs (design review FC-6, RA-3)
 -------------------------------------------
